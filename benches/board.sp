@@ -1,0 +1,25 @@
+* ---------------------------------------------------------------------------
+* board.sp    Board, bench current and loads around ramsense
+* ---------------------------------------------------------------------------
+* A bench drives supply (DC source node), ibias (bench current) and the two
+* input currents into iinp and iinn; the tone benches couple into board.
+
+* bias-tee choke and pin model
+LCHOKE supply board   10u
+LPIN   board  pin     1n
+RPIN   pin    vdd     0.2
+CPIN   vdd    0       1p
+
+* bench current source impedance
+RIBIAS ibias  0       1meg
+CIBIAS ibias  0       0.5p
+
+* sense-FET mirror model
+RMP    iinp   0       100k
+CMP    iinp   0       2p
+RMN    iinn   0       100k
+CMN    iinn   0       2p
+
+* sampling load
+CLP    outp   0       2p
+CLN    outn   0       2p

@@ -1,0 +1,20 @@
+ramsense dc transimpedance
+* ---------------------------------------------------------------------------
+* dc.sp    Transimpedance over the full input range
+* ---------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.sp
+
+VSUP supply 0 {vdd}
+IBS  0 ibias  10u
+
+* The mirror drives a floating differential source, so Idiff is twice its value.
+IMIR iinn iinp dc 0
+
+.save v(outp) v(outn) v(iinp) v(iinn)
+
+.control
+dc IMIR -50u 50u 5u
+.include $ROOT/benches/measure/zt.sp
+.endc
+.end

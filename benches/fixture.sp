@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* fixture.sp    ramsense on its board, shared by the benches
+* ---------------------------------------------------------------------------
+
+.include $ROOT/cells/ramsense_amp.spice
+.include $ROOT/cells/ramsense.spice
+.include $ROOT/benches/board.sp
+
+XDUT vdd 0 iinp iinn outp outn ibias ramsense

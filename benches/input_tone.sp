@@ -1,0 +1,31 @@
+ramsense common-mode input tone rectification
+* ---------------------------------------------------------------------------
+* input_tone.sp    Output shift from a 20 uApp common-mode input tone
+* ---------------------------------------------------------------------------
+
+.param ftone    = 100e6
+.param tone_amp = 0
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/measure/tone_average.sp
+
+* supply and bench current
+VSUP supply 0     {vdd}
+IBS  0      ibias 10u
+
+* input with the tone in phase on both sides
+IINP 0      iinp  dc 25u  sin(25u  {tone_amp} {ftone})
+IINN 0      iinn  dc -25u sin(-25u {tone_amp} {ftone})
+
+.save v(outp) v(outn) v(avg_out) @iinp[current]
+
+.control
+set tone_target    = 20u
+set tone_amplitude = 10u
+set tone_probe     = "@iinp[current]"
+set tone_label     = tone_uapp
+set tone_scale     = 1e6
+
+.include $ROOT/benches/measure/tone_shift.sp
+.endc
+.end

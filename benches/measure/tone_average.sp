@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* tone_average.sp    Output averager and run length of tone benches
+* ---------------------------------------------------------------------------
+
+* run length in tone periods
+.param tone_corner_ratio   = 25
+.param tone_settle_periods = 40
+.param tone_window_periods = 20
+.param tone_steps          = 64
+
+.csparam tone_freq           = {ftone}
+.csparam tone_settle_periods = {tone_settle_periods}
+.csparam tone_window_periods = {tone_window_periods}
+.csparam tone_steps          = {tone_steps}
+
+* two-pole RC averager of v(outp, outn)
+* Both poles sit at ftone / tone_corner_ratio, so a step settles to 0.1 % in
+* about 37 periods. The buffer keeps the second section off the first.
+.param tone_avg_cap = {tone_corner_ratio / (6.283185307 * 1e3 * ftone)}
+
+BAVGIN  avg_in  0       v = v(outp) - v(outn)
+RAVG1   avg_in  avg_mid 1k
+CAVG1   avg_mid 0       {tone_avg_cap}
+BAVGBUF avg_buf 0       v = v(avg_mid)
+RAVG2   avg_buf avg_out 1k
+CAVG2   avg_out 0       {tone_avg_cap}

@@ -1,0 +1,111 @@
+* ---------------------------------------------------------------------------
+* tone_shift.sp    Averaged output shift with the tone on
+* ---------------------------------------------------------------------------
+
+* run length
+setplot const
+let tone_period  = 1 / tone_freq
+let tone_step    = tone_period / tone_steps
+let tone_from    = tone_settle_periods * tone_period
+let tone_stop    = (tone_settle_periods + tone_window_periods) * tone_period
+let tone_periods = tone_settle_periods + tone_window_periods
+echo "tone_periods = $&tone_periods"
+echo "tone_steps_per_period = $&tone_steps"
+
+* presets
+* Every figure is preset in the const plot and each run starts from there.
+* A failed run or measure leaves its preset in view, which the checks reject.
+let tone_ref = 0
+let off_end  = 0
+let on_end   = 0
+let off_mean = 1e30
+let on_mean  = 1e30
+let off_high = 1e30
+let on_high  = 1e30
+let off_low  = -1e30
+let on_low   = -1e30
+set tone_off_plot = const
+
+if $?tone_failed
+  echo "tone runs skipped"
+else
+
+  * run without the tone
+  alterparam tone_amp = 0
+  reset
+  setplot const
+  tran $&tone_step $&tone_stop 0 $&tone_step
+  let off_end    = time[length(time) - 1]
+  let off_points = length(time)
+  echo "tone_points_off = $&off_points"
+
+  * The mean is taken against the operating point, because meas hands back
+  * seven digits, which is 0.1 uV on a 0.5 V output.
+  let tone_ref   = v(avg_out)[0]
+  let avg_change = v(avg_out) - tone_ref
+  meas tran off_mean avg avg_change  from=$&tone_from to=$&tone_stop
+  meas tran off_high max $tone_probe from=$&tone_from to=$&tone_stop
+  meas tran off_low  min $tone_probe from=$&tone_from to=$&tone_stop
+  set tone_off_plot = $curplot
+
+  * run with the tone
+  alterparam tone_amp = $tone_amplitude
+  reset
+  setplot const
+  tran $&tone_step $&tone_stop 0 $&tone_step
+  let on_end    = time[length(time) - 1]
+  let on_points = length(time)
+  echo "tone_points_on = $&on_points"
+
+  let avg_change = v(avg_out) - tone_ref
+  meas tran on_mean avg avg_change  from=$&tone_from to=$&tone_stop
+  meas tran on_high max $tone_probe from=$&tone_from to=$&tone_stop
+  meas tran on_low  min $tone_probe from=$&tone_from to=$&tone_stop
+
+end
+
+* checks
+* The tone must reach its target within 10 % in the run with it, and stay
+* below a tenth of the target in the run without it.
+let tone_faults = 1
+if $?tone_failed = 0
+  let off_mean  = {$tone_off_plot}.off_mean
+  let off_high  = {$tone_off_plot}.off_high
+  let off_low   = {$tone_off_plot}.off_low
+  let off_swing = off_high - off_low
+  let on_swing  = on_high - on_low
+  let tone_end  = tone_stop * (1 - 1e-6)
+  let tone_pp   = $tone_target
+  let tone_faults = 0
+
+  if (off_end < tone_end) | (on_end < tone_end)
+    echo "tone run failed: a transient stopped early"
+    let tone_faults = tone_faults + 1
+  end
+  if (off_mean >= 1e30) | (off_high >= 1e30) | (off_low <= -1e30)
+    echo "tone run failed: a measure of the run without the tone gave no value"
+    let tone_faults = tone_faults + 1
+  end
+  if (on_mean >= 1e30) | (on_high >= 1e30) | (on_low <= -1e30)
+    echo "tone run failed: a measure of the run with the tone gave no value"
+    let tone_faults = tone_faults + 1
+  end
+  if (on_swing < 0.9 * tone_pp) | (on_swing > 1.1 * tone_pp)
+    echo "tone run failed: tone amplitude off its target"
+    let tone_faults = tone_faults + 1
+  end
+  if off_swing > 0.1 * tone_pp
+    echo "tone run failed: tone present in the run without it"
+    let tone_faults = tone_faults + 1
+  end
+
+  * figures
+  if on_swing < 1e29
+    let tone_reached = on_swing * $tone_scale
+    echo "$tone_label = $&tone_reached"
+  end
+  if tone_faults = 0
+    let shift_mv = 1e3 * abs(on_mean - off_mean)
+    echo "shift_mv = $&shift_mv"
+  end
+end

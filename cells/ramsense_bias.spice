@@ -1,0 +1,58 @@
+* ---------------------------------------------------------------------------
+* ramsense_bias.spice    Bias mirrors and reference divider
+* ---------------------------------------------------------------------------
+
+.subckt ramsense_bias VDD VSS IBIAS PB NB VCM1 VOCM
+
+* NB reference
+* IBIAS and NB are separate ports, so a short rppd strap joins them.
+* It drops about 8 mV at 10 uA and carries no other current.
+XRSTRAP  IBIAS NB    VSS  rppd         w=2u  l=6u                 $ about 0.8 kohm
+XMNREF   NB    NB    VSS  VSS  sg13_hv_nmos w=5u  l=2u  ng=1      $ 10 uA unit, IC about 3
+
+* PB reference
+XMNCOPY  PB    NB    VSS  VSS  sg13_hv_nmos w=5u  l=2u  ng=1      $ one NB unit, 10 uA
+XMPREF   PB    PB    VDD  VDD  sg13_hv_pmos w=15u l=2u  ng=1      $ 10 uA unit, IC about 3
+
+* RF bypass
+* Both diodes show about 13 kohm (1/gm) at 10 uA. At 100 MHz each 3 pF cap is
+* about 0.5 kohm, so the gate line holds its Vgs while the supply moves.
+XCPB     PB    VDD        cap_cmim     w=45u l=45u                $ 3.0 pF, bottom plate on VDD
+XCNB     NB    VSS        cap_cmim     w=45u l=45u                $ 3.0 pF, bottom plate on VSS
+
+* Reference divider
+* Twenty equal rhigh units (9 upper, 1 middle, 10 lower) set the taps at
+* exactly 0.55 and 0.50 of VDD at every resistor corner. About 328 kohm total.
+XRU1     VDD     upper1  VSS  rhigh  w=1u l=11u                   $ 16.4 kohm unit
+XRU2     upper1  upper2  VSS  rhigh  w=1u l=11u
+XRU3     upper2  upper3  VSS  rhigh  w=1u l=11u
+XRU4     upper3  upper4  VSS  rhigh  w=1u l=11u
+XRU5     upper4  upper5  VSS  rhigh  w=1u l=11u
+XRU6     upper5  upper6  VSS  rhigh  w=1u l=11u
+XRU7     upper6  upper7  VSS  rhigh  w=1u l=11u
+XRU8     upper7  upper8  VSS  rhigh  w=1u l=11u
+XRU9     upper8  ocm_tap VSS  rhigh  w=1u l=11u
+XRM1     ocm_tap cm1_tap VSS  rhigh  w=1u l=11u
+XRL1     cm1_tap lower1  VSS  rhigh  w=1u l=11u
+XRL2     lower1  lower2  VSS  rhigh  w=1u l=11u
+XRL3     lower2  lower3  VSS  rhigh  w=1u l=11u
+XRL4     lower3  lower4  VSS  rhigh  w=1u l=11u
+XRL5     lower4  lower5  VSS  rhigh  w=1u l=11u
+XRL6     lower5  lower6  VSS  rhigh  w=1u l=11u
+XRL7     lower6  lower7  VSS  rhigh  w=1u l=11u
+XRL8     lower7  lower8  VSS  rhigh  w=1u l=11u
+XRL9     lower8  lower9  VSS  rhigh  w=1u l=11u
+XRL10    lower9  VSS     VSS  rhigh  w=1u l=11u
+
+* Tap filters
+* Each tap has about 82 kohm of its own source resistance, plus 195 kohm in
+* series and 2 pF: about 290 kHz at tt, and 100 kHz to 1 MHz over every
+* resistor, capacitor and temperature corner. The taps feed gates only.
+XRFOCM   ocm_tap VOCM    VSS  rhigh  w=1u l=21u b=5               $ 195 kohm
+XCFOCM   VOCM    VSS          cap_cmim w=36.5u l=36.5u            $ 2.0 pF
+XRFCM1   cm1_tap VCM1    VSS  rhigh  w=1u l=21u b=5               $ 195 kohm
+XCFCM1   VCM1    VSS          cap_cmim w=36.5u l=36.5u            $ 2.0 pF
+
+.include wires/ramsense_bias.wires.spice
+
+.ends ramsense_bias

@@ -1,0 +1,83 @@
+=============================
+ramsense design review record
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work began, and a second reading of the
+plan against the specification followed. The table below holds every failing
+case that held for the plan, its severity, the fix that was built, and the
+bench or test that covers it. Benches are named as in signoff/ramsense.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PMOS pairs in one n-well at VDD, or followers in weak inversion, leave
+       the class-AB core at a small fraction of its design current.
+     - blocker
+     - Every PMOS sits in its own n-well tied to its source, the followers run
+       in strong inversion, and the core W/L allows for Vt3 above Vt2.
+     - idle prints each core branch current and fails below half the design
+       value (stage 1 40 uA, stage 2 60 uA), at every corner.
+   * - R2
+     - With zero input at power-up the cores stay off and nothing lifts the
+       outputs, so the amplifier can rest in a dead state.
+     - blocker
+     - A PB-biased pull-up of Icm on every output and a CMFB that steers its
+       2·Icm tail into NMOS pull-downs, so both common-mode loops act both ways.
+     - startup at zero input against absolute targets; idle and offset fail
+       when a core is below half its design current.
+   * - R3
+     - The phase budget omitted the mirror, follower, feedback-network and
+       output poles, leaving 20 to 30 degrees.
+     - major
+     - Mirror diodes near IC 3, k2 = 3, Rz of about 1.3 kohm with Cc of about
+       2 pF for a left-half-plane zero near 50 MHz.
+     - loops at every corner.
+   * - R4
+     - A single Tian break reads the other side's closed loop, so a stable
+       loop shows no crossover and a ringing one reads a good margin.
+     - major
+     - Both feedback paths are broken and driven in antiphase, and each CMFB
+       loop is broken in its CMC wire.
+     - loops, after the same code passes the known two-pole loops in
+       tests/cases.
+   * - R5
+     - The DC supply source shorts the tone at the board node.
+     - major
+     - The supply reaches the board node through a 10 uH bias-tee choke, and
+       the tone runs start from the operating point.
+     - supply_tone prints the die-node amplitude and fails when the
+       calibration transfer is implausibly small.
+   * - R6
+     - A 32 kHz reference filter lags the supply ramp and delays start-up past
+       10 us.
+     - minor
+     - The VCM1 and VOCM filters sit near 290 kHz at typical.
+     - startup.
+   * - R7
+     - The dc and tran benches used only half of full scale, so an output stage
+       that runs out of drive above 70 uA passed every binding row.
+     - major
+     - dc sweeps from -100 to +100 uA and reports the worst transimpedance
+       error over the range as well as the slope error, and tran steps from
+       +100 to -100 uA. The 1 % limits are kept.
+     - dc and tran at every corner.
+   * - R8
+     - A stage-2 Icm of 20 uA leaves only 2 to 3.5 uA for CMFB2 to correct
+       mirror imbalance after feeding Rf and the mirror model, so the output
+       common mode sags with ordinary mismatch.
+     - major
+     - Stage-2 Icm is 80 uA per output with a 160 uA error-pair tail, and
+       the NMOS output mirrors are cascoded so the halves balance at the
+       output common mode.
+     - offset fails a sample whose output common mode is out of tolerance,
+       over 30 mismatch samples.

@@ -1,0 +1,22 @@
+ripple measurement, ripple in common mode only
+* ---------------------------------------------------------------------------
+* psrr_common_mode.sp    Outputs move together, no Vod
+* ---------------------------------------------------------------------------
+* expect: fail ripple_db
+
+* board and die, 100 ohm die load
+VSUP  supply 0      dc 3.3 ac 1
+LCHK  supply board  10u
+LPIN  board  pin    1n
+RPIN  pin    vdd    0.2
+RDIE  vdd    0      100
+
+BOUTP outp 0 v = 1.5 + 0.005 * v(vdd)
+BOUTN outn 0 v = 1.5 + 0.005 * v(vdd)
+
+.control
+set ripple_freq = 1e6
+
+.include $ROOT/benches/measure/tone_ripple.sp
+.endc
+.end

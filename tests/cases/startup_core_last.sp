@@ -1,0 +1,40 @@
+start-up measurement with a stage-2 core coming up last
+* ---------------------------------------------------------------------------
+* startup_core_last.sp    Stage-2 branch B reaches 30 uA at 14 us
+* ---------------------------------------------------------------------------
+* expect: settle_us 5.0 0.005
+
+* supply ramp to 3.3 V, so the common-mode target is 1.815 V
+VSUP supply 0 pwl(0 0 10u 3.3)
+
+* outputs from a common-mode and a differential waveform
+BCM cm   0 v = 1.815 + 0.5*exp(-max(time-9u, 0)/0.2u)
+BOD od   0 v = 0.1*exp(-max(time-9u, 0)/0.2u)
+BOP outp 0 v = v(cm) + v(od)/2
+BON outn 0 v = v(cm) - v(od)/2
+
+* core branches
+ICA 0 ca pwl(0 0 9u 0 9.5u 44u)
+ICB 0 cb pwl(0 0 9u 0 9.5u 44u)
+IDA 0 da pwl(0 0 9u 0 9.5u 63u)
+IDB 0 db pwl(0 0 9u 0 19u 60u)
+VCA ca 0 0
+VCB cb 0 0
+VDA da 0 0
+VDB db 0 0
+
+.control
+tran 1n 25u 0 2n
+let core_stage1_a  = i(vca)
+let core_stage1_b  = i(vcb)
+let core_stage2_a  = i(vda)
+let core_stage2_b  = i(vdb)
+let output_p       = v(outp)
+let output_n       = v(outn)
+let supply_voltage = v(supply)
+let window_start   = 25u-1u
+let window_stop    = 25u
+.include $ROOT/benches/measure/core.sp
+.include $ROOT/benches/measure/settle.sp
+.endc
+.end

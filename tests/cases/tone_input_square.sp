@@ -1,0 +1,34 @@
+tone measurement, square-law input tone
+* ---------------------------------------------------------------------------
+* tone_input_square.sp    Unequal square laws on the two inputs
+* ---------------------------------------------------------------------------
+* expect: shift_mv 3 0.01
+* expect: tone_uapp 20 0.05
+
+.param ftone    = 100e6
+.param tone_amp = 0
+
+.include $ROOT/benches/measure/tone_average.sp
+
+* inputs with the tone in phase, 1 kohm each
+IINP  0    iinp   dc 25u  sin(25u  {tone_amp} {ftone})
+IINN  0    iinn   dc -25u sin(-25u {tone_amp} {ftone})
+RINP  iinp 0      1k
+RINN  iinn 0      1k
+
+.save v(outp) v(outn) v(avg_out) @iinp[current]
+
+* 10 mV peak on each input: 5 mV on outp less 2 mV on outn
+BOUTP outp 0 v = 1.5 + 100 * (v(iinp) - 25m) * (v(iinp) - 25m)
+BOUTN outn 0 v = 1.5 + 40 * (v(iinn) + 25m) * (v(iinn) + 25m)
+
+.control
+set tone_target    = 20u
+set tone_amplitude = 10u
+set tone_probe     = "@iinp[current]"
+set tone_label     = tone_uapp
+set tone_scale     = 1e6
+
+.include $ROOT/benches/measure/tone_shift.sp
+.endc
+.end

@@ -1,0 +1,39 @@
+tone measurement, square-law output at 100 MHz
+* ---------------------------------------------------------------------------
+* tone_square_law.sp    Square-law output gives k A^2 / 2
+* ---------------------------------------------------------------------------
+* expect: shift_mv 2.5 0.02
+* expect: tone_mvpp 200 1
+* expect: tone_gain 0.8416 0.001
+
+.param ftone    = 100e6
+.param tone_amp = 0
+
+.include $ROOT/benches/measure/tone_average.sp
+
+* board and die
+VSUP  supply 0      3.3
+LCHK  supply board  10u
+LPIN  board  pin    1n
+RPIN  pin    vdd    0.2
+CDIE  vdd    0      20p
+
+* tone path
+VTONE tone   0      dc 0 ac 1 sin(0 {tone_amp} {ftone})
+RTONE tone   couple 50
+CTONE couple board  1n
+
+* Vod = 0.5 (v(vdd) - 3.3)^2, so 100 mV peak at the die gives 2.5 mV
+BOUTP outp 0 v = 1.5 + 0.5 * (v(vdd) - 3.3) * (v(vdd) - 3.3)
+VOUTN outn 0 1.5
+
+.control
+set tone_target = 0.2
+set tone_probe  = "v(vdd)"
+set tone_label  = tone_mvpp
+set tone_scale  = 1e3
+
+.include $ROOT/benches/measure/tone_calibrate.sp
+.include $ROOT/benches/measure/tone_shift.sp
+.endc
+.end

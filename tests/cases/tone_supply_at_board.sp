@@ -1,0 +1,36 @@
+tone measurement, supply source on the board node
+* ---------------------------------------------------------------------------
+* tone_supply_at_board.sp    Supply source shorts the tone
+* ---------------------------------------------------------------------------
+* expect: fail shift_mv
+* expect: tone_gain 0 1e-6
+
+.param ftone    = 100e6
+.param tone_amp = 0
+
+.include $ROOT/benches/measure/tone_average.sp
+
+* board and die without the choke
+VSUP  board  0      3.3
+LPIN  board  pin    1n
+RPIN  pin    vdd    0.2
+CDIE  vdd    0      20p
+
+* tone path
+VTONE tone   0      dc 0 ac 1 sin(0 {tone_amp} {ftone})
+RTONE tone   couple 50
+CTONE couple board  1n
+
+BOUTP outp 0 v = 1.5 + 0.5 * (v(vdd) - 3.3) * (v(vdd) - 3.3)
+VOUTN outn 0 1.5
+
+.control
+set tone_target = 0.2
+set tone_probe  = "v(vdd)"
+set tone_label  = tone_mvpp
+set tone_scale  = 1e3
+
+.include $ROOT/benches/measure/tone_calibrate.sp
+.include $ROOT/benches/measure/tone_shift.sp
+.endc
+.end
