@@ -20,6 +20,7 @@ test:
 	tclsh tests/run.tcl
 
 signoff:
+	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \

@@ -130,9 +130,11 @@ measurement code shared by benches and tests is in benches/measure/.
 
 tests/run.tcl runs every deck in tests/cases against known answers on toy
 circuits, including known two-pole loops of two margins in both orders, and
-inputs that must fail. One planted circuit fault (tests/faults) ties the
-stage-1 core PMOS wells to VDD, and the sign-off fault run must see the
-supply_current row fail through the core-current guard. The design review
+inputs that must fail. Two planted circuit faults are in tests/faults. The
+first draws Cf ten times too large, and the sign-off fault run must see the
+bandwidth row fail. The second ties the stage-1 core PMOS wells to VDD. It
+stops the idle run through the core-current guard, which sign-off does not
+count as a catch, so it stands on the pending list as a listed miss. The design review
 record is doc/design_review.rst, and each design failure met has a note in
 doc/.
 
@@ -140,5 +142,5 @@ doc/.
 
 The list signoff/pending holds what is not built or not met, and CI prints
 it. Open now: the Verilog-A model with its model_bandwidth row and its
-planted fault, and the layout of stage1, stage2, cmfb1 and cmfb2 with its
-planted fault.
+planted fault, the layout of stage1, stage2, cmfb1 and cmfb2 with its
+planted fault, and the listed miss of the well-slip fault.
