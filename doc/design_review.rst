@@ -5,10 +5,11 @@ ramsense design review record
 1. Findings
 ===========
 
-The plan was reviewed before design work began, and a second reading of the
-plan against the specification followed. The table below holds every failing
-case that held for the plan, its severity, the fix that was built, and the
-bench or test that covers it. Benches are named as in signoff/ramsense.toml.
+The failing cases below were found in the plan before design work began,
+and in a second reading of the plan against the specification. The table
+holds every case that held for the plan, its severity, the fix that was
+built, and the bench or test that covers it. Benches are named as in
+signoff/ramsense.toml.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,10 @@ bench or test that covers it. Benches are named as in signoff/ramsense.toml.
      - blocker
      - Every PMOS sits in its own n-well tied to its source, the followers run
        in strong inversion, and the core W/L allows for Vt3 above Vt2.
-     - idle prints each core branch current and fails below half the design
-       value (stage 1 40 uA, stage 2 60 uA), at every corner.
+     - idle (tt) and offset (30 samples) fail when a core branch is below
+       half its design value (stage 1 40 uA, stage 2 60 uA). startup prints
+       every core branch current at every corner and needs both cores above
+       half, and the design notes record the spread.
    * - R2
      - With zero input at power-up the cores stay off and nothing lifts the
        outputs, so the amplifier can rest in a dead state.
@@ -41,7 +44,9 @@ bench or test that covers it. Benches are named as in signoff/ramsense.toml.
      - major
      - Mirror diodes near IC 3, k2 = 3, Rz of about 1.3 kohm with Cc of about
        2 pF for a left-half-plane zero near 50 MHz.
-     - loops at every corner.
+     - loops at every corner. The design notes compare the margins with the
+       budget at tt. The budget is not yet redone term by term for ss_cold
+       and ff_cold.
    * - R4
      - A single Tian break reads the other side's closed loop, so a stable
        loop shows no crossover and a ringing one reads a good margin.

@@ -51,32 +51,34 @@ The sign convention is V(OUTP) − V(OUTN) = +Rf × (I into IINP − I into IINN
 ## 2. Results
 
 Every figure below comes from the schematic (transistors with estimated wire
-loads) and was printed by `signoff sim signoff/ramsense.toml BENCH --corner tt`
-on the committed cells, one bench at a time. The mismatch figures are the
-worst of the fixed-seed samples of the same command with `--samples N`. The
-full set of corners and samples is run by `signoff run` in CI, which writes
-build/signoff/ramsense/spec/table.md.
+loads). The figures at tt were printed by
+`signoff sim signoff/ramsense.toml BENCH --corner tt`, one bench at a time,
+and the worst corners and the mismatch figures (worst of the fixed-seed
+samples) come from `signoff run signoff/ramsense.toml` in CI, which writes
+build/signoff/ramsense/spec/values.csv. Every row but model_bandwidth is met
+at every corner it names and over all its samples.
 
-| Row | Limit | Figure at tt | Bench | View |
-|---|---|---|---|---|
-| function_typical | ≤ 1 % | 0.028 % | tran | schematic |
-| transimpedance | ≤ 1 % | 0.028 % | dc | schematic |
-| bandwidth | ≥ 5 MHz | 12.36 MHz | ac | schematic |
-| supply_tone, 100 MHz | ≤ 5 mV | 0.0039 mV | supply_tone | schematic |
-| supply_tone, 433 MHz | ≤ 5 mV | 0.00012 mV | supply_tone | schematic |
-| supply_tone_mismatch, 100 MHz, 10 samples | ≤ 5 mV | 0.0050 mV | supply_tone | schematic |
-| input_tone | ≤ 10 mV | 9.3e-7 mV | input_tone | schematic |
-| input_tone_mismatch, 10 samples | ≤ 10 mV | 9.9e-6 mV | input_tone | schematic |
-| supply_ripple, 30 samples | ≤ −40 dB | −64.4 dB | psrr | schematic |
-| offset, 30 samples | ≤ 12 mV | 7.39 mV | offset | schematic |
-| supply_current | ≤ 1.6 mA | 1.23 mA | idle | schematic |
-| stability_differential | ≥ 45° | 71.2° | loops | schematic |
-| stability_cmfb1 | ≥ 45° | 98.0° | loops | schematic |
-| stability_cmfb2 | ≥ 45° | 76.3° | loops | schematic |
-| startup | ≤ 10 us | 2.73 us | startup | schematic |
-| slew_symmetry (stretch) | ≤ 10 % | 4.9 % | slew | schematic |
-| noise (stretch) | ≤ 4 pA/√Hz | 2.97 pA/√Hz | noise | schematic |
-| model_bandwidth | ≤ 10 % | not built | model | — |
+| Row | Limit | Figure at tt | Worst corner | Bench | View |
+|---|---|---|---|---|---|
+| function_typical | ≤ 1 % | 0.028 % | tt only | tran | schematic |
+| transimpedance | ≤ 1 % | 0.028 % | 0.040 % (ss_hot) | dc | schematic |
+| bandwidth | ≥ 5 MHz | 12.36 MHz | 10.05 MHz (ss_hot) | ac | schematic |
+| supply_tone, 100 MHz | ≤ 5 mV | 0.0039 mV | 0.0071 mV (ss_cold) | supply_tone | schematic |
+| supply_tone, 433 MHz | ≤ 5 mV | 0.00012 mV | 0.00023 mV (ss_hot) | supply_tone | schematic |
+| supply_tone_mismatch, 100 MHz, 10 samples | ≤ 5 mV | 0.0050 mV | tt only | supply_tone | schematic |
+| supply_tone_mismatch, 433 MHz, 10 samples | ≤ 5 mV | 0.0010 mV | tt only | supply_tone | schematic |
+| input_tone | ≤ 10 mV | 9.3e-7 mV | 2.2e-6 mV (ss_cold) | input_tone | schematic |
+| input_tone_mismatch, 10 samples | ≤ 10 mV | 9.8e-6 mV | tt only | input_tone | schematic |
+| supply_ripple, 30 samples | ≤ −40 dB | −64.4 dB | tt only | psrr | schematic |
+| offset, 30 samples | ≤ 12 mV | 7.39 mV | tt only | offset | schematic |
+| supply_current | ≤ 1.6 mA | 1.23 mA | tt only | idle | schematic |
+| stability_differential | ≥ 45° | 71.2° | 68.0° (ss_hot) | loops | schematic |
+| stability_cmfb1 | ≥ 45° | 98.0° | 96.5° (ff_cold) | loops | schematic |
+| stability_cmfb2 | ≥ 45° | 76.3° | 73.2° (ff_cold) | loops | schematic |
+| startup | ≤ 10 us | 2.73 us | 4.10 us (ss_cold) | startup | schematic |
+| slew_symmetry (stretch) | ≤ 10 % | 4.9 % | 5.7 % (ff_cold) | slew | schematic |
+| noise (stretch) | ≤ 4 pA/√Hz | 2.97 pA/√Hz | 3.45 pA/√Hz (ss_hot) | noise | schematic |
+| model_bandwidth | ≤ 10 % | not built | not built | model | — |
 
 The idle bench reads core branch currents of 38.6 uA (stage 1) and 54.6 uA
 (stage 2) at tt, against design values of 40 and 60 uA, and fails below half
