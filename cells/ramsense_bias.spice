@@ -24,25 +24,25 @@ XCNB     NB    VSS        cap_cmim     w=45u l=45u                $ 3.0 pF, bott
 * Twenty equal rhigh units (9 upper, 1 middle, 10 lower) set the taps at
 * exactly 0.55 and 0.50 of VDD at every resistor corner. About 328 kohm total.
 XRU1     VDD     upper1  VSS  rhigh  w=1u l=11u                   $ 16.4 kohm unit
-XRU2     upper1  upper2  VSS  rhigh  w=1u l=11u
-XRU3     upper2  upper3  VSS  rhigh  w=1u l=11u
-XRU4     upper3  upper4  VSS  rhigh  w=1u l=11u
-XRU5     upper4  upper5  VSS  rhigh  w=1u l=11u
-XRU6     upper5  upper6  VSS  rhigh  w=1u l=11u
-XRU7     upper6  upper7  VSS  rhigh  w=1u l=11u
-XRU8     upper7  upper8  VSS  rhigh  w=1u l=11u
-XRU9     upper8  ocm_tap VSS  rhigh  w=1u l=11u
-XRM1     ocm_tap cm1_tap VSS  rhigh  w=1u l=11u
-XRL1     cm1_tap lower1  VSS  rhigh  w=1u l=11u
-XRL2     lower1  lower2  VSS  rhigh  w=1u l=11u
-XRL3     lower2  lower3  VSS  rhigh  w=1u l=11u
-XRL4     lower3  lower4  VSS  rhigh  w=1u l=11u
-XRL5     lower4  lower5  VSS  rhigh  w=1u l=11u
-XRL6     lower5  lower6  VSS  rhigh  w=1u l=11u
-XRL7     lower6  lower7  VSS  rhigh  w=1u l=11u
-XRL8     lower7  lower8  VSS  rhigh  w=1u l=11u
-XRL9     lower8  lower9  VSS  rhigh  w=1u l=11u
-XRL10    lower9  VSS     VSS  rhigh  w=1u l=11u
+XRU2     upper1  upper2  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRU3     upper2  upper3  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRU4     upper3  upper4  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRU5     upper4  upper5  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRU6     upper5  upper6  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRU7     upper6  upper7  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRU8     upper7  upper8  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRU9     upper8  ocm_tap VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRM1     ocm_tap cm1_tap VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL1     cm1_tap lower1  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL2     lower1  lower2  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL3     lower2  lower3  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL4     lower3  lower4  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL5     lower4  lower5  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL6     lower5  lower6  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL7     lower6  lower7  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL8     lower7  lower8  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL9     lower8  lower9  VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
+XRL10    lower9  VSS     VSS  rhigh  w=1u l=11u                   $ same unit, so the taps track
 
 * Tap filters
 * Each tap has about 82 kohm of its own source resistance, plus 195 kohm in

@@ -13,12 +13,14 @@ samples sat within 1 mV of failing.
 2. Cause
 ========
 
-The common-mode loop of stage 2 has little gain, about 23 dB at 1 kHz,
+The common-mode loop of stage 2 had little gain, about 23 dB at 1 kHz in the
+loops bench at tt before the fix,
 because each output is loaded by Rf and the mirror model (110 kohm) and by
 the output devices. The loop transconductance is set by the steered
 pull-down current at balance, P·(gm/I)/2, and not by the copy ratio. Mismatch
 of the 180 uA stage-2 output mirrors leaves a few uA of common-mode current
-per output, and the loop turned each uA into about 4 mV.
+per output, and the loop turned each uA into about 4 mV (the slope of
+common-mode error against pull-down current over the same 30 samples).
 
 3. Fix
 ======

@@ -66,7 +66,9 @@ signoff/ramsense.toml.
      - A 32 kHz reference filter lags the supply ramp and delays start-up past
        10 us.
      - minor
-     - The VCM1 and VOCM filters sit near 290 kHz at typical.
+     - The VCM1 and VOCM filters sit near 290 kHz at typical (hand
+       calculation in the bias netlist), and startup settles in 4.1 us at
+       worst over the corners (sign-off run).
      - startup.
    * - R7
      - The dc and tran benches used only half of full scale, so an output stage

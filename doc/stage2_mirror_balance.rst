@@ -8,9 +8,10 @@ Stage-2 output mirror common-mode error
 In the first cut of stage 2 the NMOS output mirrors were plain 0.5 um
 devices with a ratio of 3. Their diodes sit at one Vgs (about 0.8 V) while
 the outputs sit at 0.55·VDD, so channel-length modulation made each NMOS
-output sink about 15 uA more than its PMOS partner sourced. CMFB2 then had to
+output sink about 15 uA more than its PMOS partner sourced (operating
+point of that first cut at tt, a scratch run that was not kept). CMFB2 then had to
 supply that difference on top of the 16.5 uA that each output sends into Rf and
-the mirror model, which used most of its pull-up range before any mismatch.
+the mirror model (1.815 V over 110 kohm, by hand), which used most of its pull-up range before any mismatch.
 
 2. Cause
 ========

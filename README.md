@@ -18,7 +18,8 @@ sense and an NMOS error pair, a fixed PMOS pull-up Icm on each output and
 steered NMOS pull-downs, so the common mode is held in both directions even
 with the cores off. The bias block mirrors IBIAS to the gate lines PB and NB,
 bypasses them to the rails, and divides the supply into VCM1 = 0.50·VDD and
-VOCM = 0.55·VDD through filters near 290 kHz.
+VOCM = 0.55·VDD through filters near 290 kHz (hand calculation in the bias
+netlist).
 
 ```
               Cf 1.5 pF            Rf 10 kohm
@@ -136,9 +137,9 @@ inputs that must fail. Two planted circuit faults are in tests/faults. The
 first draws Cf ten times too large, and the sign-off fault run must see the
 bandwidth row fail. The second ties the stage-1 core PMOS wells to VDD. It
 stops the idle run through the core-current guard, which sign-off does not
-count as a catch, so it stands on the pending list as a listed miss. The design review
-record is doc/design_review.rst, and each design failure met has a note in
-doc/.
+count as a catch, so it stands on the pending list as a listed miss. The
+design review record is doc/design_review.rst, and each design failure met
+has a note in doc/.
 
 ## 6. Pending
 
