@@ -1,17 +1,36 @@
 # ---------------------------------------------------------------------------
-# Makefile    Simulation, tests and sign-off of ramsense
+# Makefile    Simulation, layout, tests and sign-off of ramsense
 # ---------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS  := $(patsubst layout/%.tcl,%,$(wildcard layout/ramsense_*.tcl))
+LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).gds)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check test signoff
+.SECONDEXPANSION:
+
+.PHONY: sim check test signoff layout crossings
 
 # main function at typical
 sim:
 	signoff sim signoff/ramsense.toml tran --corner tt
+
+# drawn core blocks
+# Each block is drawn in a folder of its own, because the generated device
+# cells of two blocks may share names.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/$$(notdir $$*).tcl
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
+
+# short benches at every crossing, outside CI
+crossings:
+	tclsh crossings/run.tcl doc/records/crossings.csv
 
 # own tests, then every sign-off configuration
 check: test signoff
@@ -19,7 +38,7 @@ check: test signoff
 test:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
