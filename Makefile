@@ -12,7 +12,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 
 .SECONDEXPANSION:
 
-.PHONY: sim check test signoff layout crossings
+.PHONY: sim check test rules signoff layout crossings
 
 # main function at typical
 sim:
@@ -32,8 +32,12 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl
 crossings:
 	tclsh crossings/run.tcl doc/records/crossings.csv
 
-# own tests, then every sign-off configuration
-check: test signoff
+# own tests, own rule measures, then every sign-off configuration
+check: test rules signoff
+
+# LU.b and wide-metal spacing on every drawn block
+rules: layout
+	tclsh layout/rules.tcl $(LAYOUTS)
 
 test:
 	tclsh tests/run.tcl

@@ -9,9 +9,9 @@ ramsense idle supply current
 VSUP supply 0 pwl(0 0 10u {vdd})
 IBS  0 ibias  pwl(0 0 10u 10u)
 
-.save i(vsup)
-.save @n.xdut.xamp.xs1.xm3a.nsg13_hv_nmos[ids] @n.xdut.xamp.xs1.xm3b.nsg13_hv_nmos[ids]
-.save @n.xdut.xamp.xs2.xm3a.nsg13_hv_nmos[ids] @n.xdut.xamp.xs2.xm3b.nsg13_hv_nmos[ids]
+.include $ROOT/benches/measure/core_replica.sp
+
+.save i(vsup) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 
 .control
 tran 5n 20u 0 20n
@@ -19,10 +19,7 @@ tran 5n 20u 0 20n
 * core branches and supply
 * VSUP carries the supply alone, because the bench current enters IBIAS
 * from its own source.
-let core_stage1_a  = @n.xdut.xamp.xs1.xm3a.nsg13_hv_nmos[ids]
-let core_stage1_b  = @n.xdut.xamp.xs1.xm3b.nsg13_hv_nmos[ids]
-let core_stage2_a  = @n.xdut.xamp.xs2.xm3a.nsg13_hv_nmos[ids]
-let core_stage2_b  = @n.xdut.xamp.xs2.xm3b.nsg13_hv_nmos[ids]
+.include $ROOT/benches/measure/core_read.sp
 let supply_current = -i(vsup)
 
 * last microsecond

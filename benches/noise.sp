@@ -14,6 +14,8 @@ IBS  0 ibias  10u
 IINP 0 iinp   dc 0 ac 0.5
 IINN 0 iinn   dc 0 ac 0.5 180
 
+.include $ROOT/benches/measure/core_replica.sp
+
 * lone resistors for the thermal noise check
 XRPPD  ppd   0 0 rppd  w=2u l=77.2u b=0
 XRHIGH high  0 0 rhigh w=1u l=11u
@@ -28,10 +30,7 @@ IIDEAL 0 ideal dc 0 ac 1
 * the cores are checked before any small-signal run uses it.
 op
 set op_plot = $curplot
-let core_stage1_a = @n.xdut.xamp.xs1.xm3a.nsg13_hv_nmos[ids]
-let core_stage1_b = @n.xdut.xamp.xs1.xm3b.nsg13_hv_nmos[ids]
-let core_stage2_a = @n.xdut.xamp.xs2.xm3a.nsg13_hv_nmos[ids]
-let core_stage2_b = @n.xdut.xamp.xs2.xm3b.nsg13_hv_nmos[ids]
+.include $ROOT/benches/measure/core_read.sp
 .include $ROOT/benches/measure/core.sp
 
 * output noise

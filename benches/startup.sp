@@ -9,19 +9,16 @@ ramsense start-up
 VSUP supply 0 pwl(0 0 10u {vdd})
 IBS  0 ibias  pwl(0 0 10u 10u)
 
-.save v(outp) v(outn) v(supply)
-.save @n.xdut.xamp.xs1.xm3a.nsg13_hv_nmos[ids] @n.xdut.xamp.xs1.xm3b.nsg13_hv_nmos[ids]
-.save @n.xdut.xamp.xs2.xm3a.nsg13_hv_nmos[ids] @n.xdut.xamp.xs2.xm3b.nsg13_hv_nmos[ids]
+.include $ROOT/benches/measure/core_replica.sp
+
+.save v(outp) v(outn) v(supply) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 
 .control
 * The 10 ns step limit bounds the error of the settling instant.
 tran 5n 40u 0 10n
 
 * probes
-let core_stage1_a  = @n.xdut.xamp.xs1.xm3a.nsg13_hv_nmos[ids]
-let core_stage1_b  = @n.xdut.xamp.xs1.xm3b.nsg13_hv_nmos[ids]
-let core_stage2_a  = @n.xdut.xamp.xs2.xm3a.nsg13_hv_nmos[ids]
-let core_stage2_b  = @n.xdut.xamp.xs2.xm3b.nsg13_hv_nmos[ids]
+.include $ROOT/benches/measure/core_read.sp
 let output_p       = v(outp)
 let output_n       = v(outn)
 let supply_voltage = v(supply)

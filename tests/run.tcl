@@ -11,6 +11,8 @@
 #   * expect: fail FIGURE ...          no value may be printed for FIGURE
 #   * expect: fail                     the run must stop with an error, or
 #                                      print no figure at all
+# or tests/cases/NAME.tcl, a Magic script that draws a layout for the rule
+# script (see run_layout_case).
 # A case named in tests/known_misses.txt, with its reason, may fail without
 # failing the run. Once it passes it must leave the list.
 
@@ -51,6 +53,7 @@ set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 # Inline every .include of a $ROOT file and put the project root in place of
 # $ROOT, as signoff does, so a case reads the same files as the benches.
+# $PDK_ROOT becomes the kit's root, for cases that load the kit's models.
 proc expand_deck {path depth} {
     global root
     if {$depth > 20} {
@@ -68,7 +71,7 @@ proc expand_deck {path depth} {
             lappend lines {*}[expand_deck $target [expr {$depth + 1}]]
             continue
         }
-        lappend lines [string map [list {$ROOT} $root] $line]
+        lappend lines [string map [list {$ROOT} $root {$PDK_ROOT} $::pdk_root] $line]
     }
     return $lines
 }
@@ -235,6 +238,88 @@ proc run_case {path work} {
 }
 
 # ---------------------------------------------------------------------------
+# One layout case
+# ---------------------------------------------------------------------------
+
+# A layout case is a Magic script that draws case.gds in its own folder. Its
+# lines "# expect: pass", "# expect: fail RULE ..." or "# expect: error" say
+# what layout/rules.tcl must find: every rule met, exactly the rules named
+# failing, or a file it cannot measure.
+proc run_layout_case {path work} {
+    global root pdk_root
+    set expected {}
+    foreach line [split [fileutil::cat $path] "\n"] {
+        if {[regexp {^\s*#\s*expect\s*:\s*(\S+)(.*)$} $line -> kind rules]} {
+            if {$kind ni {pass fail error} || ($kind eq "fail") != ([llength $rules] > 0)} {
+                return [list "unparsed expect line: [string trim $line]"]
+            }
+            lappend expected $kind {*}$rules
+        }
+    }
+    if {[llength $expected] == 0} {
+        return [list "no expect line"]
+    }
+    set kind [lindex $expected 0]
+    set rules [lrange $expected 1 end]
+
+    # draw
+    file mkdir $work
+    set log [file join $work run.log]
+    set rcfile [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $work
+    set drawn [catch {exec magic -dnull -noconsole -rcfile $rcfile $path < /dev/null >& magic.log}]
+    cd $here
+    set gds [file join $work case.gds]
+    if {$drawn || ![file exists $gds]} {
+        return [list "magic drew no case.gds (see [file join $work magic.log])"]
+    }
+
+    # measure
+    set status 0
+    if {[catch {exec tclsh [file join $root layout rules.tcl] $gds >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set verdicts [dict create]
+    foreach line [split [fileutil::cat $log] "\n"] {
+        if {[regexp {^(PASS|FAIL|ERROR) \S+ (\S+?):?(\s|$)} $line -> verdict rule]} {
+            dict set verdicts $rule $verdict
+        }
+    }
+
+    set reasons {}
+    switch -- $kind {
+        pass {
+            if {$status != 0} { lappend reasons "exit status $status, expected 0" }
+        }
+        fail {
+            if {$status != 1} { lappend reasons "exit status $status, expected 1" }
+        }
+        error {
+            if {$status != 2} { lappend reasons "exit status $status, expected 2" }
+            if {"ERROR" ni [dict values $verdicts]} { lappend reasons "no ERROR line" }
+            return $reasons
+        }
+    }
+    if {[dict size $verdicts] < 12} {
+        lappend reasons "[dict size $verdicts] rules measured, expected 12"
+    }
+    dict for {rule verdict} $verdicts {
+        set wanted [expr {$rule in $rules ? "FAIL" : "PASS"}]
+        if {$verdict ne $wanted} {
+            lappend reasons "$rule: $verdict, expected $wanted"
+        }
+    }
+    foreach rule $rules {
+        if {![dict exists $verdicts $rule]} {
+            lappend reasons "$rule: not measured"
+        }
+    }
+    return $reasons
+}
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
@@ -252,7 +337,7 @@ if {[llength $patterns] == 0} {
 }
 
 set cases {}
-foreach path [lsort [glob -nocomplain -directory $case_dir *.sp]] {
+foreach path [lsort [glob -nocomplain -directory $case_dir *.sp *.tcl]] {
     set name [file rootname [file tail $path]]
     foreach pattern $patterns {
         if {[string match $pattern $name]} {
@@ -268,8 +353,8 @@ set missed 0
 set misses [read_misses $misses_file]
 set work   [fileutil::maketempdir -prefix ramsense_tests_]
 
-if {[auto_execok ngspice] eq ""} {
-    puts "FAIL       ngspice: not found"
+if {[auto_execok ngspice] eq "" || [auto_execok magic] eq ""} {
+    puts "FAIL       ngspice or magic: not found"
     incr failed
 } elseif {[llength $cases] == 0} {
     puts "FAIL       no case in $case_dir matches $patterns"
@@ -277,7 +362,11 @@ if {[auto_execok ngspice] eq ""} {
 } else {
     foreach path $cases {
         set name    [file rootname [file tail $path]]
-        set reasons [run_case $path [file join $work $name]]
+        if {[file extension $path] eq ".tcl"} {
+            set reasons [run_layout_case $path [file join $work $name]]
+        } else {
+            set reasons [run_case $path [file join $work $name]]
+        }
         set listed  [dict exists $misses $name]
         if {$listed && [dict get $misses $name] eq ""} {
             puts "FAIL       $name: listed in known_misses.txt without a reason"
@@ -313,7 +402,8 @@ if {[auto_execok ngspice] eq ""} {
 # stale, so they count against the run.
 if {$patterns eq {*}} {
     foreach name [dict keys $misses] {
-        if {![file exists [file join $case_dir $name.sp]]} {
+        if {![file exists [file join $case_dir $name.sp]]
+                && ![file exists [file join $case_dir $name.tcl]]} {
             puts "FAIL       $name: listed in known_misses.txt but no such case"
             incr failed
         }
