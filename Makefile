@@ -12,7 +12,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 
 .SECONDEXPANSION:
 
-.PHONY: sim check test rules signoff layout crossings
+.PHONY: sim check test rules signoff layout crossings budgets
 
 # main function at typical
 sim:
@@ -28,9 +28,15 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
 
-# short benches at every crossing, outside CI
+# short benches at every crossing, and the budgets at the worst corners,
+# outside CI
 crossings:
 	tclsh crossings/run.tcl doc/records/crossings.csv
+
+budgets:
+	tclsh crossings/run.tcl doc/records/budgets.csv -benches "budget loops" \
+	  -corners "tt ss_cold ss_hot ff_cold" -schematic
+	tclsh crossings/budget.tcl doc/records/budgets.csv doc/records/budgets.rst
 
 # own tests, own rule measures, then every sign-off configuration
 check: test rules signoff

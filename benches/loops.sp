@@ -85,14 +85,17 @@ set loop_points = 40
 
 if $?loops_live
   set loop_figure = pm_dm_deg
+  set loop_fc_figure = fc_dm_mhz
   set loop_sides  = ( outp outn )
   .include $ROOT/benches/measure/loops.sp
 
   set loop_figure = pm_cm1_deg
+  set loop_fc_figure = fc_cm1_mhz
   set loop_sides  = ( cmc1 )
   .include $ROOT/benches/measure/loops.sp
 
   set loop_figure = pm_cm2_deg
+  set loop_fc_figure = fc_cm2_mhz
   set loop_sides  = ( cmc2 )
   .include $ROOT/benches/measure/loops.sp
 end

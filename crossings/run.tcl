@@ -3,20 +3,40 @@
 # run.tcl    Short benches at every crossing, into one record
 # ---------------------------------------------------------------------------
 #
-# Usage: tclsh crossings/run.tcl ?RECORD?
+# Usage: tclsh crossings/run.tcl RECORD ?-benches LIST? ?-corners LIST? ?-schematic?
 #
-# Every bench below runs once at every corner of the crossings configuration
-# through signoff sim. One corner of a bench runs at a time, because signoff
-# gives each bench one run folder, so at most one ngspice per bench is alive.
-# Every figure the bench prints and every row verdict goes into the record,
-# failures too. The exit code is 0 only if every run printed its figures.
+# Each bench runs once at each corner through signoff sim: by default the
+# short benches at every corner of the crossings configuration, or the
+# benches and named corners given (the locked corners count too). One corner
+# of a bench runs at a time, because signoff gives each bench one run
+# folder, so at most one ngspice per bench is alive. Every figure that the
+# run log holds and every row verdict goes into the record, failures too.
+# The exit code is 0 only if every run printed its figures.
 
 package require Tcl 8.6
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set config  crossings/ramsense_crossings.toml
+set locked  signoff/ramsense.limits.toml
 set benches {dc ac idle loops offset startup}
-set record  [expr {$argc > 0 ? [lindex $argv 0] : "doc/records/crossings.csv"}]
+set names   {}
+set options {--samples 0}
+
+if {$argc < 1} {
+    puts stderr "usage: tclsh crossings/run.tcl RECORD ?-benches LIST? ?-corners LIST? ?-schematic?"
+    exit 2
+}
+set record [lindex $argv 0]
+set arguments [lrange $argv 1 end]
+while {[llength $arguments]} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        -benches   { set arguments [lassign $arguments benches] }
+        -corners   { set arguments [lassign $arguments names] }
+        -schematic { lappend options --schematic }
+        default    { puts stderr "unknown option $option"; exit 2 }
+    }
+}
 
 cd $root
 
@@ -63,6 +83,22 @@ proc read_corners {path} {
 # ---------------------------------------------------------------------------
 
 set corners [read_corners $config]
+if {[llength $names]} {
+    set known [concat [read_corners $locked] $corners]
+    set corners {}
+    foreach name $names {
+        set found ""
+        foreach corner $known {
+            if {[dict get $corner name] eq $name} {
+                set found $corner
+            }
+        }
+        if {$found eq ""} {
+            error "no corner $name in $config or $locked"
+        }
+        lappend corners $found
+    }
+}
 if {[llength $corners] == 0} {
     error "no corner in $config"
 }
@@ -71,14 +107,14 @@ set failed  0
 set running 0
 
 proc start_next {bench} {
-    global queue config running
+    global queue config running options
     if {[llength $queue($bench)] == 0} {
         return
     }
     set corner [lindex $queue($bench) 0]
     set queue($bench) [lrange $queue($bench) 1 end]
     set name [dict get $corner name]
-    set channel [open [list |signoff sim $config $bench --corner $name --samples 0 2>@1]]
+    set channel [open [list |signoff sim $config $bench --corner $name {*}$options 2>@1]]
     fconfigure $channel -blocking 0 -buffering line
     set ::output($channel) {}
     fileevent $channel readable [list collect $channel $bench $corner]
@@ -124,19 +160,29 @@ proc add_line {corner bench kind name value note} {
     lappend lines [join [lmap field $fields {csv_field $field}] ,]
 }
 
+# Figures come from the run's own log, which holds every "name = value"
+# line; the summary that signoff prints shortens long lists.
 proc store {bench corner output status} {
-    global failed
+    global failed config
     set name [dict get $corner name]
     set figures 0
-    foreach line [split $output "\n"] {
-        if {[regexp "^$bench [string map {. \\.} $name]: (.*)\$" $line -> body]} {
-            foreach pair [split $body ,] {
-                if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> figure value]} {
-                    add_line $corner $bench figure $figure $value {}
-                    incr figures
-                }
+    set log [file join build signoff \
+        "[file rootname [file tail $config]].sim.$bench" spec $bench $name run.log]
+    if {[file exists $log]} {
+        set channel [open $log]
+        foreach line [split [read $channel] "\n"] {
+            if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $line -> figure value]
+                    && [string is double -strict $value]} {
+                add_line $corner $bench figure $figure $value {}
+                incr figures
+            } elseif {[regexp {^Error} $line]} {
+                add_line $corner $bench error {} {} [string trim $line]
             }
-        } elseif {[regexp {^row (\w+), (.*): (\S+) (\S+) \((.*)\) at } $line \
+        }
+        close $channel
+    }
+    foreach line [split $output "\n"] {
+        if {[regexp {^row (\w+), (.*): (\S+) (\S+) \((.*)\) at } $line \
                 -> row verdict value unit limit]} {
             add_line $corner $bench row $row $value "$verdict, $limit, $unit"
         } elseif {[regexp {^(Error|SIGNOFF ERROR|error:)} $line]} {

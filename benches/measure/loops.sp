@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------------
 * Control-section text, included once for each loop. The deck sets
 * loop_figure (the name to print) and loop_sides (one drive node, or the two
-* drive nodes of a differential loop, which are driven in antiphase). Each
+* drive nodes of a differential loop, which are driven in antiphase), and may
+* set loop_fc_figure, the name under which the crossover in MHz is printed. Each
 * drive node D is broken by 'vbreak_D LOAD D dc 0 ac 0', plus side on the
 * load, and fed by 'ibreak_D 0 D dc 0 ac 0'. loop_fstart, loop_fstop and
 * loop_points (per decade) may override the sweep.
@@ -280,9 +281,13 @@ if loop_valid = 1
   echo "loops: $loop_figure crosses unity at $&loop_fc_mhz MHz, $&loop_crossings crossing(s)"
   echo "loops: $loop_figure return ratio $&loop_low_db dB at $loop_fstart Hz"
   echo "$loop_figure = $&loop_pm"
+  if $?loop_fc_figure
+    echo "$loop_fc_figure = $&loop_fc_mhz"
+  end
 end
 
 * Each loop must name its figure and sides afresh, so a deck that forgets
 * them gets no margin in place of the previous loop's.
 unset loop_figure
+unset loop_fc_figure
 unset loop_sides

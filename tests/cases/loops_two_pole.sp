@@ -4,6 +4,8 @@ loops test: two-pole loops of two margins, measured in both orders
 * ---------------------------------------------------------------------------
 * expect: pm_low_deg  38.68 0.1
 * expect: pm_high_deg 73.93 0.1
+* expect: fc_low_mhz  0.9944 0.002
+* expect: fc_high_mhz 1.5293 0.003
 *
 * Each loop is two VCCS stages with an RC load each. The break sits between
 * the second stage's R2 || C2 and the load RL, which is the first stage's
@@ -52,14 +54,17 @@ set loop_fstart = 10
 set loop_fstop  = 1g
 
 set loop_figure = pm_low_deg
+set loop_fc_figure = fc_low_mhz
 set loop_sides  = ( xl )
 .include $ROOT/benches/measure/loops.sp
 
 set loop_figure = pm_high_deg
+set loop_fc_figure = fc_high_mhz
 set loop_sides  = ( xh )
 .include $ROOT/benches/measure/loops.sp
 
 set loop_figure = pm_low_deg
+set loop_fc_figure = fc_low_mhz
 set loop_sides  = ( xl )
 .include $ROOT/benches/measure/loops.sp
 .endc
