@@ -39,12 +39,15 @@ echo "core_stage2_a_ua = $&core_stage2_a_ua"
 echo "core_stage2_b_ua = $&core_stage2_b_ua"
 
 * verdict
+* A dead core is reported without the word Error, which would void the whole
+* run: the benches withhold their own figure on it, except start-up, whose
+* settling time counts the cores point by point.
 let core_ok = 0
 let core_ok = (core_window_ok eq 1) & (core_mean_stage1_a ge core_design_stage1/2) & (core_mean_stage1_b ge core_design_stage1/2) & (core_mean_stage2_a ge core_design_stage2/2) & (core_mean_stage2_b ge core_design_stage2/2)
 if core_window_ok eq 0
   echo "Error: the mean window lies outside the record"
 else
   if core_ok eq 0
-    echo "Error: a core branch carries less than half its design current"
+    echo "core: a core branch carries less than half its design current"
   end
 end

@@ -15,6 +15,12 @@ let settle_target = output_cm_ratio * supply_voltage[length(supply_voltage) - 1]
 let settle_good   = (abs((output_p + output_n)/2 - settle_target) lt settle_cm_band) & (abs(output_p - output_n) lt settle_vod_band) & core_good
 let settle_bad    = 1 - settle_good
 
+* A missing output or supply leaves settle_bad unmade, and the run fails.
+let settle_inputs = 0
+if length(settle_bad) eq length(time)
+  let settle_inputs = 1
+end
+
 * supply at 90 %
 let settle_supply_level = 0.9 * supply_voltage[length(supply_voltage) - 1]
 let settle_start = -1
@@ -29,6 +35,9 @@ else
 end
 
 * verdict
+* An amplifier that never settles, or settles too late to hold, reports the
+* time from 90 % supply to the end of the run, so a dead core still gives
+* the start-up row a figure (above its limit) to judge.
 let settle_end = time[length(time) - 1]
 let settle_ok  = 0
 let settle_ok  = (settle_start gt 0) & (settle_entry ge 0) & (settle_bad[length(settle_bad) - 1] eq 0) & (settle_entry le settle_end - settle_hold)
@@ -40,5 +49,11 @@ if settle_ok eq 1
   end
   echo "settle_us = $&settle_us"
 else
-  echo "Error: the amplifier does not settle within the run"
+  if (settle_start gt 0) & (settle_inputs eq 1)
+    let settle_us = 1e6 * (settle_end - settle_start)
+    echo "settle: not settled and held within the run, reporting its length"
+    echo "settle_us = $&settle_us"
+  else
+    echo "Error: no supply ramp or no outputs to judge"
+  end
 end

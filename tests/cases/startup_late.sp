@@ -2,7 +2,7 @@ start-up measurement settling too close to the end of the run
 * ---------------------------------------------------------------------------
 * startup_late.sp    Band entered at 16 us of 20 us
 * ---------------------------------------------------------------------------
-* expect: fail settle_us
+* expect: settle_us 11 0.005
 
 * supply ramp to 3.3 V, so the common-mode target is 1.815 V
 VSUP supply 0 pwl(0 0 10u 3.3)

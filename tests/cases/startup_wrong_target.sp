@@ -2,7 +2,7 @@ start-up measurement with the common mode settling 30 mV high
 * ---------------------------------------------------------------------------
 * startup_wrong_target.sp    Common mode settles outside its band
 * ---------------------------------------------------------------------------
-* expect: fail settle_us
+* expect: settle_us 11 0.005
 
 * supply ramp to 3.3 V, so the common-mode target is 1.815 V
 VSUP supply 0 pwl(0 0 10u 3.3)
