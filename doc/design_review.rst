@@ -44,9 +44,8 @@ signoff/ramsense.toml.
      - major
      - Mirror diodes near IC 3, k2 = 3, Rz of about 1.3 kohm with Cc of about
        2 pF for a left-half-plane zero near 50 MHz.
-     - loops at every corner. The design notes compare the margins with the
-       budget at tt. The budget is not yet redone term by term for ss_cold
-       and ff_cold.
+     - loops at every corner. The design notes give the budget term by term
+       at every locked corner beside the measured margins (make budgets).
    * - R4
      - A single Tian break reads the other side's closed loop, so a stable
        loop shows no crossover and a ringing one reads a good margin.
@@ -88,3 +87,39 @@ signoff/ramsense.toml.
        output common mode.
      - offset fails a sample whose output common mode is out of tolerance,
        over 30 mismatch samples.
+   * - R9
+     - The idle, offset, startup and noise benches read core branch currents
+       through device probes, which an extracted or split core renames, so
+       every run of those benches goes void.
+     - blocker
+     - Bench-side replicas of one mirror-diode finger sit on the diode gate
+       nets TA and TB of each stage (labelled in the layout) and on the
+       CMFB2 control line, with their drains held at the diode or output
+       voltage, and run from a copy of the die supply. A missing net is held
+       at the supply, so it reads as a dead core.
+     - replica_* cases in tests/cases (known currents in both orders, a
+       branch under its floor, a missing net), and idle, offset, startup and
+       noise in sign-off on the extracted core.
+   * - R10
+     - A circuit fault in a drawn block that patches only the schematic
+       leaves the extracted layout unchanged, so the fault tests nothing.
+     - major
+     - A fault in a drawn block patches its layout script and its schematic
+       alike, and its build remakes the layout (make layout).
+     - the sign-off fault run, with every circuit fault caught or listed.
+   * - R11
+     - Model records checked only at the model's fit points agree by
+       construction.
+     - major
+     - Not built yet. The model and its records stand on the pending list.
+     - not built yet.
+   * - R12
+     - A failing crossing kept only on the pending list is never run by CI,
+       and a crossings configuration in signoff/ is run whole with no locked
+       limits.
+     - major
+     - The crossings configuration lives in crossings/, outside signoff/.
+       A crossing that fails becomes a corner of signoff/ramsense.toml.
+     - make crossings and its record doc/records/crossings.csv. Every row
+       was met at all 18 crossings on the schematic, so no corner was added.
+
