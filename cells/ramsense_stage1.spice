@@ -44,5 +44,4 @@ XM11B OUTN PB  VDD VDD sg13_hv_pmos w=15u l=2u ng=1 $ Icm = 10 uA
 XM12A OUTP CMC VSS VSS sg13_hv_nmos w=5u  l=2u ng=1 $ copies the CMFB1 sense current 1:1
 XM12B OUTN CMC VSS VSS sg13_hv_nmos w=5u  l=2u ng=1 $ copies the CMFB1 sense current 1:1
 
-.include wires/ramsense_stage1.wires.spice
 .ends ramsense_stage1
