@@ -85,9 +85,10 @@ vod_err_pct at ff_cold      0.021 %
 4.1 Failure
 -----------
 
-The first trial units, drawn with the generator defaults, failed M2.b of
-the kit's DRC deck. The Metal2 of every source and drain via column ended
-0.15 um from the Metal2 of the gate contact strip, against 0.21 um.
+The first trial units, drawn with the generator's default via coverage,
+failed M2.b of the kit's DRC deck. The Metal2 of every source and drain via
+column ended 0.15 um from the Metal2 of the gate contact strip, where the
+rule asks for 0.21 um.
 
 4.2 Cause
 ---------
