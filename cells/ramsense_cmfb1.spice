@@ -3,7 +3,6 @@
 * ---------------------------------------------------------------------------
 
 .subckt ramsense_cmfb1 VDD VSS OUTP OUTN VCM1 NB CMC
-.include wires/ramsense_cmfb1.wires.spice
 
 * sense divider
 XRP    OUTP  SENSE VSS  rhigh         w=0.5u l=45.7u b=9    $ 1.5 Mohm, stays above 1.2 Mohm at bcs and -40 C
@@ -16,15 +15,20 @@ XRN    OUTN  SENSE VSS  rhigh         w=0.5u l=45.7u b=9    $ 1.5 Mohm
 XCP    SENSE OUTP       cap_cmim      w=11.5u l=11.5u       $ 200 fF
 XCN    SENSE OUTN       cap_cmim      w=11.5u l=11.5u       $ 200 fF
 
-* error pair
-XMS    SIDE  SENSE TAIL VSS sg13_hv_nmos w=40u l=1u ng=4    $ 10 uA, moderate inversion
-XMR    REF   VCM1  TAIL VSS sg13_hv_nmos w=40u l=1u ng=4    $ 10 uA, moderate inversion
+* error pair, two units a side for the common-centroid row
+XMS1   SIDE  SENSE TAIL VSS sg13_hv_nmos w=20u l=1u ng=2    $ 10 uA in two units, moderate inversion
+XMS2   SIDE  SENSE TAIL VSS sg13_hv_nmos w=20u l=1u ng=2    $ 10 uA in two units, moderate inversion
+XMR1   REF   VCM1  TAIL VSS sg13_hv_nmos w=20u l=1u ng=2    $ 10 uA in two units, moderate inversion
+XMR2   REF   VCM1  TAIL VSS sg13_hv_nmos w=20u l=1u ng=2    $ 10 uA in two units, moderate inversion
 XMT    TAIL  NB    VSS  VSS sg13_hv_nmos w=10u l=2u ng=2    $ 20 uA tail, 2 x Icm
 
-* pair loads
-XPS    SIDE  SIDE  VDD  VDD sg13_hv_pmos w=4u  l=0.8u       $ 10 uA, short L keeps the pole above 300 MHz
-XPR    REF   REF   VDD  VDD sg13_hv_pmos w=4u  l=0.8u       $ matches the sense side
-XPM    CMC   SIDE  VDD  VDD sg13_hv_pmos w=4u  l=0.8u       $ copies I_a 1:1
+* pair loads, two units each for the interdigitated row
+XPS1   SIDE  SIDE  VDD  VDD sg13_hv_pmos w=2u  l=0.8u       $ 10 uA in two units, short L keeps the pole above 300 MHz
+XPS2   SIDE  SIDE  VDD  VDD sg13_hv_pmos w=2u  l=0.8u       $ 10 uA in two units, short L keeps the pole above 300 MHz
+XPR1   REF   REF   VDD  VDD sg13_hv_pmos w=2u  l=0.8u       $ matches the sense side
+XPR2   REF   REF   VDD  VDD sg13_hv_pmos w=2u  l=0.8u       $ matches the sense side
+XPM1   CMC   SIDE  VDD  VDD sg13_hv_pmos w=2u  l=0.8u       $ copies I_a 1:1
+XPM2   CMC   SIDE  VDD  VDD sg13_hv_pmos w=2u  l=0.8u       $ copies I_a 1:1
 
 * control line
 XNC    CMC   CMC   VSS  VSS sg13_hv_nmos w=5u  l=2u         $ matches the stage pull-downs
