@@ -263,16 +263,21 @@ stack -6.72 $ref_gate
 # Sense divider and feed-forward caps
 # ---------------------------------------------------------------------------
 
-# Ten stripes give the nine bends of b=9. The generator leaves a gap in the
-# poly between the last stripe and its contact head, so it is filled here.
-# The resistors have no guard ring, because the ring's pSD would sit closer
-# to EXTBlock than EXTB.c allows.
-place RP rppd -7 $yres {w 0.5 l 19 nx 10 snake 1 bar 0 guard 0}
-place RN rppd  7 $yres {w 0.5 l 19 nx 10 snake 1 bar 0 guard 0}
+# Ten stripes give the nine bends of b=9. Magic's snake keeps each bend
+# inside its stripes, so l is drawn 0.59 um longer than the schematic's to
+# extract as l=19u. The generator leaves a gap in the poly between the last
+# stripe and its contact head, so it is filled here. The resistors have no
+# guard ring, because the ring's pSD would sit closer to EXTBlock than
+# EXTB.c allows.
+set rlength 19.59
+set rhead [expr {$rlength / 2 + 0.165}]
+place RP rppd -7 $yres [list w 0.5 l $rlength nx 10 snake 1 bar 0 guard 0]
+place RN rppd  7 $yres [list w 0.5 l $rlength nx 10 snake 1 bar 0 guard 0]
 load [instance list celldef RP]
-rect poly 4.16 -9.52 4.66 -9.385
+rect poly 4.16 [expr {0.15 - $rhead}] 4.66 [expr {0.28 - $rhead}]
 load $top
-set rterm [expr {$yres - 9.665}]
+set rterm [expr {$yres - $rhead}]
+set rstrip [expr {$rterm - 1.285}]
 set rsense 16.75
 
 place CP cap_cmim -8.5 $ycap {w 11.5 l 11.5}
@@ -346,11 +351,11 @@ riser 0 -16 [expr {$vcm_gate + 0.2}]
 # VSS
 tap ps [expr {$xvss - 0.2}] -7.3 53 -6.7
 tap ps [expr {$xvss - 0.2}] -16 50 -15.4
-tap ps [expr {$xvss - 0.2}] [expr {$yres - 11.25}] 12.5 [expr {$yres - 10.65}]
-riser $xvss -16 [expr {$yres - 10.65}]
+tap ps [expr {$xvss - 0.2}] [expr {$rstrip - 0.3}] 12.5 [expr {$rstrip + 0.3}]
+riser $xvss -16 [expr {$rstrip + 0.3}]
 stack $xvss -7
 stack $xvss -15.7
-stack $xvss [expr {$yres - 10.95}]
+stack $xvss $rstrip
 tie $xvss $vss_pair 0.4
 tie $xvss $vss_row 0.4
 
