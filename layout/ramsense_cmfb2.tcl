@@ -69,7 +69,7 @@ proc drops {names kind y h} {
 # via2 from stripe k onto the metal3 track at y of height h
 proc drop {name k y h} {
     set x [stripe $name $k]
-    rect via2 [expr {$x - 0.1}] [expr {$y - $h / 2}] [expr {$x + 0.1}] [expr {$y + $h / 2}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - $h / 2.0}] [expr {$x + 0.1}] [expr {$y + $h / 2.0}]
 }
 
 # metal1 bar over the gate contacts of devices first..last; returns its centre
@@ -97,7 +97,7 @@ proc short {name} {
 }
 
 proc track {y h x1 x2} {
-    rect metal3 $x1 [expr {$y - $h / 2}] $x2 [expr {$y + $h / 2}]
+    rect metal3 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
 }
 
 proc riser {x y1 y2} {
@@ -106,7 +106,7 @@ proc riser {x y1 y2} {
 
 # via3 where a riser at x crosses a track at y of height h
 proc tie {x y h} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - $h / 2}] [expr {$x + 0.2}] [expr {$y + $h / 2}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - $h / 2.0}] [expr {$x + 0.2}] [expr {$y + $h / 2.0}]
 }
 
 # metal1 to metal4
