@@ -382,24 +382,6 @@ pin CMC  metal4 1 -5
 
 gds write $top.gds
 
-# Magic leaves EXTBlock (111/0) off its rppd and rhigh cells and nSD (7/0)
-# off rhigh, so both are copied from the resistor's own pSD, as the kit's
-# resistor cells draw them.
-set markers {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-for cell in layout.each_cell():
-    kind = cell.name.split("_")[0]
-    if kind not in ("rhigh", "rppd"):
-        continue
-    body = db.Region(cell.shapes(layout.layer(14, 0))).merged()
-    cell.shapes(layout.layer(111, 0)).insert(body)
-    if kind == "rhigh":
-        cell.shapes(layout.layer(7, 0)).insert(body)
-layout.write(sys.argv[1])
-}
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-exec $python -c $markers $top.gds
+# Magic leaves the resistor marker layers out of its GDS.
+exec tclsh [file join [file dirname [info script]] markers.tcl] $top.gds
 quit -noprompt
