@@ -12,7 +12,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 
 .SECONDEXPANSION:
 
-.PHONY: sim check test rules signoff layout crossings budgets
+.PHONY: sim check test rules signoff layout pictures crossings budgets
 
 # main function at typical
 sim:
@@ -27,6 +27,13 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
+
+# pictures of the drawn blocks for the documents
+pictures: $(foreach block,$(BLOCKS),doc/pictures/$(block).png)
+
+doc/pictures/%.png: build/layout/$$*/$$*.gds layout/picture.tcl layout/gds.tcl
+	mkdir -p doc/pictures
+	tclsh layout/picture.tcl $< $@
 
 # short benches at every crossing, and the budgets at the worst corners,
 # outside CI
