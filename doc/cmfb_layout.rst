@@ -114,7 +114,8 @@ because Rhi.d holds the SalBlock edge at exactly 0.20 um from the contact.
 
 Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD
 (7/0), so LVS finds no resistor. After the GDS is written, both layers are
-copied from the pSD of each resistor cell with the KLayout Python module.
+copied from the pSD of each resistor cell by layout/markers.tcl, which
+rewrites the GDS record by record.
 With the generator's guard ring, its pSD sat 0.20 um from that EXTBlock
 against 0.31 um in EXTB.c, so the resistors are drawn without the ring and a
 substrate tie strip runs below them.
