@@ -62,5 +62,4 @@ XCCA INP  MA cap_cmim w=36.5u l=36.5u               $ Cc about 2 pF
 XRZB OUTP MB VSS rppd w=2u l=9.8u b=0               $ matches XRZA
 XCCB INN  MB cap_cmim w=36.5u l=36.5u               $ matches XCCA
 
-.include wires/ramsense_stage2.wires.spice
 .ends ramsense_stage2

@@ -1,0 +1,542 @@
+# ---------------------------------------------------------------------------
+# ramsense_stage2.tcl    Layout of the stage-2 output stage
+# ---------------------------------------------------------------------------
+
+# Devices stand in rows, with the A half left of x = 0 and the B half right.
+# Every unit brings its drain and gate up and its source and well tie down on
+# Metal2 stubs, to Metal3 tracks in a channel of its own row. Nets met in
+# more than one channel are joined by Metal4 trunks beside the rows.
+
+units microns
+drc off
+load ramsense_stage2
+
+# ---------------------------------------------------------------------------
+# Dimensions (um)
+# ---------------------------------------------------------------------------
+
+set track_width  0.4
+set track_pitch  1.0
+set stub_width   0.3
+set pad_size     0.4
+set unit_margin  1.3
+set trunk_pitch  2.0
+set rail_width   2.0
+
+set rows      {}
+set pins      {}
+set extblock  {}
+set trunk_side [dict create \
+    VDD L  VSS R  PB L  NB R  VNC L  CMC R \
+    INP L  INN R  OUTP L OUTN R \
+    UP L   UN R   DP L  DN R  SA L  SB R \
+    TA L   TB R   BA L  BB R  YA L  YB R  ZA L  ZB R]
+
+# ---------------------------------------------------------------------------
+# Painting helpers
+# ---------------------------------------------------------------------------
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A via is painted with its own pads on both metals, because the contact
+# type alone leaves only 0.035 um of metal around the cut.
+proc via {type x y} {
+    set metals {via1 {metal1 metal2} via2 {metal2 metal3} \
+                via3 {metal3 metal4} via4 {metal4 metal5}}
+    foreach metal [dict get $metals $type] {
+        square $metal $x $y $::pad_size
+    }
+    square $type $x $y 0.26
+}
+
+proc pin {net x y channel} {
+    lappend ::pins [list $net $x $y $channel]
+}
+
+# ---------------------------------------------------------------------------
+# Netlist of the rows
+# ---------------------------------------------------------------------------
+
+proc row {name well gap} {
+    lappend ::rows $name
+    set ::row_well($name)  $well
+    set ::row_gap($name)   $gap
+    set ::row_units($name) {}
+}
+
+# unit NAME TYPE W L NF DRAIN GATE SOURCE: W is one finger's width
+proc unit {name type w l nf drain gate source} {
+    set row [lindex $::rows end]
+    lappend ::row_units($row) $name
+    set ::unit($name) [list $type $w $l $nf $drain $gate $source]
+    set ::tie($name) [expr {$type eq "p" ? "VDD" : "VSS"}]
+}
+
+proc dummy {name type w l nf} {
+    set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
+    unit $name $type $w $l $nf $rail $rail $rail
+}
+
+# tie NAME NET: the well or substrate tie under unit NAME
+proc tie {name net} {
+    set ::tie($name) $net
+}
+
+# ---------------------------------------------------------------------------
+# Unit drawing
+# ---------------------------------------------------------------------------
+
+proc unit_width {name} {
+    lassign $::unit($name) type w l nf
+    return [expr {$nf * ($l + 0.38) + 0.3}]
+}
+
+# Draws unit NAME with its diffusion's lower left corner at (X, Y).
+proc draw_unit {name x y row} {
+    lassign $::unit($name) type w l nf drain gate source
+    set xo [expr {$type eq "p" ? 0.62 : 0.0}]
+    set yo [expr {$type eq "p" ? 0.62 : 0.18}]
+    box values [snap [expr {$x - $xo}]] [snap [expr {$y - $yo}]] \
+        [snap [expr {$x - $xo}]] [snap [expr {$y - $yo}]]
+    magic::gencell sg13g2::sg13_hv_${type}mos $name w $w l $l nf $nf \
+        guard 0 topc 1 botc 0 viagate 0
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1 - 2 * $xo}]
+    if {abs($width - [unit_width $name]) > 0.01} {
+        error "$name: drawn $width um wide, expected [unit_width $name]"
+    }
+    set top [expr {$y + $w}]
+    set pitch [expr {$l + 0.38}]
+
+    # gate line
+    set last_gate [expr {$x + 0.15 + ($nf - 0.5) * $pitch}]
+    rect metal1 [expr {$x - 0.46}] [expr {$top + 0.14}] \
+        [expr {$last_gate + 0.08}] [expr {$top + 0.30}]
+    via via1 [expr {$x - 0.46}] [expr {$top + 0.28}]
+    pin $gate [expr {$x - 0.46}] [expr {$top + 0.28}] $row.up
+
+    # drain strips and bar
+    for {set strip 0} {$strip <= $nf} {incr strip 2} {
+        set center [expr {$x + 0.15 + $strip * $pitch}]
+        rect metal2 [expr {$center - 0.1}] [expr {$top - 0.03}] \
+            [expr {$center + 0.1}] [expr {$top + 1.0}]
+    }
+    rect metal2 [expr {$x + 0.05}] [expr {$top + 0.6}] \
+        [expr {$center + 0.1}] [expr {$top + 1.0}]
+    pin $drain $center [expr {$top + 0.8}] $row.up
+
+    # source strips and bar
+    for {set strip 1} {$strip <= $nf} {incr strip 2} {
+        set center [expr {$x + 0.15 + $strip * $pitch}]
+        rect metal2 [expr {$center - 0.1}] [expr {$y - 1.3}] \
+            [expr {$center + 0.1}] [expr {$y + 0.03}]
+    }
+    set first_source [expr {$x + 0.15 + $pitch}]
+    rect metal2 [expr {$first_source - 0.1}] [expr {$y - 1.3}] \
+        [expr {$center + 0.1}] [expr {$y - 0.9}]
+    pin $source $first_source [expr {$y - 1.1}] $row.dn
+
+    # well or substrate tie
+    set tap_right [expr {$x + [unit_width $name]}]
+    if {$type eq "p"} {
+        set contact hvnsc
+        set implant hvnsd
+        rect nwell [expr {$x - 1.3}] [expr {$y - 2.9}] \
+            [expr {$tap_right + 0.7}] [expr {$top + 0.62}]
+    } else {
+        set contact hvpsc
+        set implant hvpsd
+    }
+    rect $implant [expr {$x - 0.67}] [expr {$y - 2.27}] \
+        [expr {$tap_right + 0.07}] [expr {$y - 1.83}]
+    rect $contact [expr {$x - 0.6}] [expr {$y - 2.2}] \
+        $tap_right [expr {$y - 1.9}]
+    rect metal1 [expr {$x - 0.65}] [expr {$y - 2.2}] \
+        [expr {$tap_right + 0.05}] [expr {$y - 1.9}]
+    via via1 [expr {$x - 0.46}] [expr {$y - 2.05}]
+    pin $::tie($name) [expr {$x - 0.46}] [expr {$y - 2.05}] $row.dn
+}
+
+# ---------------------------------------------------------------------------
+# Passives
+# ---------------------------------------------------------------------------
+
+# Miller branch of one side: the capacitor's outer edge at X (DIRECTION -1
+# puts it left of X and the resistor further left), bottom at Y.
+proc draw_miller {suffix x y direction rz cc output input} {
+    set side 37.7
+    set cap_x [expr {$direction < 0 ? $x - $side : $x}]
+    box values [snap $cap_x] [snap $y] [snap $cap_x] [snap $y]
+    magic::gencell sg13g2::cap_cmim $cc w 36.5 l 36.5 wmax 40 lmax 40
+    lassign [box values] x1 y1 x2 y2
+    set cap_center [expr {($x1 + $x2) / 2.0}]
+    set cap_middle [expr {($y1 + $y2) / 2.0}]
+    set cap_outer  [expr {$direction < 0 ? $x1 : $x2}]
+    set cap_top $y2
+
+    # top plate up to Metal2
+    set top_via [expr {$cap_top + 1.55}]
+    rect metal6 [expr {$cap_center - 1.0}] [expr {$cap_top - 2.0}] \
+        [expr {$cap_center + 1.0}] [expr {$top_via + 0.85}]
+    rect metal5 [expr {$cap_center - 0.5}] [expr {$top_via - 0.5}] \
+        [expr {$cap_center + 2.0}] [expr {$top_via + 0.5}]
+    square via5 $cap_center $top_via 0.62
+    set stack [expr {$cap_center + 1.5}]
+    via via4 $stack $top_via
+    via via3 $stack $top_via
+    via via2 $stack $top_via
+    pin $input $stack $top_via miller.up
+
+    # bottom plate out to Metal2 beside the resistor
+    set bottom_stack [expr {$cap_outer + $direction * 1.2}]
+    rect metal5 [expr {min($cap_outer, $bottom_stack)}] [expr {$cap_middle - 0.5}] \
+        [expr {max($cap_outer, $bottom_stack)}] [expr {$cap_middle + 0.5}]
+    via via4 $bottom_stack $cap_middle
+    via via3 $bottom_stack $cap_middle
+    via via2 $bottom_stack $cap_middle
+
+    # resistor, its far end on the Miller node
+    # The generator draws the guard ring 0.46 um left of and below the box.
+    set rz_x [expr {$cap_outer + $direction * 3.5 - 2.02 + 0.46}]
+    set rz_y [expr {$cap_middle + 8.0}]
+    box values [snap $rz_x] [snap $rz_y] [snap $rz_x] [snap $rz_y]
+    magic::gencell sg13g2::rppd $rz w 2 l 9.8 bar 0
+    lassign [box values] x1 y1 x2 y2
+    set rz_center [expr {($x1 + $x2) / 2.0}]
+    set rz_middle [expr {($y1 + $y2) / 2.0}]
+    rect metal2 [expr {$rz_center - 0.2}] $cap_middle \
+        [expr {$rz_center + 0.2}] [expr {$rz_middle - 5.0}]
+    rect metal2 [expr {min($rz_center, $bottom_stack) - 0.2}] [expr {$cap_middle - 0.2}] \
+        [expr {max($rz_center, $bottom_stack) + 0.2}] [expr {$cap_middle + 0.2}]
+    pin $output $rz_center [expr {$rz_middle + 5.14}] miller.up
+    lappend ::extblock [expr {$rz_center - 1.18}] [expr {$rz_middle - 5.51}] \
+        [expr {$rz_center + 1.18}] [expr {$rz_middle + 5.51}]
+    set ring [expr {$rz_center - 1.56}]
+    via via1 $ring $rz_middle
+    pin VSS $ring $rz_middle miller.up
+    return $cap_top
+}
+
+# ---------------------------------------------------------------------------
+# Rows, top to bottom
+# ---------------------------------------------------------------------------
+
+# PMOS mirrors, k2 = 3, interdigitated
+row mirror_p shared 2.0
+dummy DP1   p 19.5 0.5 2
+unit M9A_1  p 19.5 0.5 2  OUTP TA VDD
+unit M9A_2  p 19.5 0.5 2  OUTP TA VDD
+unit M7A    p 19.5 0.5 2  TA   TA VDD
+unit M9A_3  p 19.5 0.5 2  OUTP TA VDD
+unit M9B_3  p 19.5 0.5 2  OUTN TB VDD
+unit M7B    p 19.5 0.5 2  TB   TB VDD
+unit M9B_2  p 19.5 0.5 2  OUTN TB VDD
+unit M9B_1  p 19.5 0.5 2  OUTN TB VDD
+dummy DP2   p 19.5 0.5 2
+
+# Icm pull-ups, follower bias and cascode bias
+row bias_p shared 2.0
+dummy DP3   p 15 2 1
+unit M11A_1 p 15 2 4  OUTP PB VDD
+unit M11A_2 p 15 2 4  OUTP PB VDD
+unit M5A    p 15 2 3  UP   PB VDD
+unit M15    p 15 2 1  VNC  PB VDD
+unit M5B    p 15 2 3  UN   PB VDD
+unit M11B_2 p 15 2 4  OUTN PB VDD
+unit M11B_1 p 15 2 4  OUTN PB VDD
+dummy DP4   p 15 2 1
+
+# level-shift followers, ABBA, each unit in its own well
+row follower_p own 3.0
+dummy DP5   p 9.75 1 2
+unit M1A_1  p 9.75 1 2  VSS INP UP
+tie  M1A_1  UP
+unit M1B_1  p 9.75 1 2  VSS INN UN
+tie  M1B_1  UN
+unit M1B_2  p 9.75 1 2  VSS INN UN
+tie  M1B_2  UN
+unit M1A_2  p 9.75 1 2  VSS INP UP
+tie  M1A_2  UP
+dummy DP6   p 9.75 1 2
+
+# core PMOS, ABBA, each unit in its own well
+row core_p own 3.0
+dummy DP7   p 12 0.5 2
+unit M4A_1  p 12 0.5 2  BB DP SB
+tie  M4A_1  SB
+unit M4B_1  p 12 0.5 2  BA DN SA
+tie  M4B_1  SA
+unit M4B_2  p 12 0.5 2  BA DN SA
+tie  M4B_2  SA
+unit M4A_2  p 12 0.5 2  BB DP SB
+tie  M4A_2  SB
+dummy DP8   p 12 0.5 2
+
+# followers M2 around the core NMOS M3, both ABBA
+row core_n own 1.5
+dummy DN1   n 6 1 1
+unit M2A_1  n 6 1 1      VDD INP DP
+unit M2B_1  n 6 1 1      VDD INN DN
+unit M3A_1  n 4.5 0.5 2  TA  UP  SA
+unit M3B_1  n 4.5 0.5 2  TB  UN  SB
+unit M3B_2  n 4.5 0.5 2  TB  UN  SB
+unit M3A_2  n 4.5 0.5 2  TA  UP  SA
+unit M2B_2  n 6 1 1      VDD INN DN
+unit M2A_2  n 6 1 1      VDD INP DP
+dummy DN2   n 6 1 1
+
+# NMOS cascodes
+row cascode_n own 1.5
+dummy DN3   n 10 0.5 2
+unit M14A_1 n 10 0.5 4  OUTN VNC ZA
+unit M13A   n 10 0.5 4  BA   VNC YA
+unit M14A_2 n 10 0.5 4  OUTN VNC ZA
+unit M14A_3 n 10 0.5 4  OUTN VNC ZA
+unit M14B_3 n 10 0.5 4  OUTP VNC ZB
+unit M14B_2 n 10 0.5 4  OUTP VNC ZB
+unit M13B   n 10 0.5 4  BB   VNC YB
+unit M14B_1 n 10 0.5 4  OUTP VNC ZB
+dummy DN4   n 10 0.5 2
+
+# NMOS mirrors, k2 = 3, interdigitated
+row mirror_n own 1.5
+dummy DN5   n 10 0.5 2
+unit M10A_1 n 10 0.5 2  ZA BA VSS
+unit M10A_2 n 10 0.5 2  ZA BA VSS
+unit M8A    n 10 0.5 2  YA BA VSS
+unit M10A_3 n 10 0.5 2  ZA BA VSS
+unit M10B_3 n 10 0.5 2  ZB BB VSS
+unit M8B    n 10 0.5 2  YB BB VSS
+unit M10B_2 n 10 0.5 2  ZB BB VSS
+unit M10B_1 n 10 0.5 2  ZB BB VSS
+dummy DN6   n 10 0.5 2
+
+# Icm pull-downs, follower bias and cascode bias
+row bias_n own 1.5
+dummy DN7   n 5 2 1
+unit M12A   n 5 2 17  OUTP CMC VSS
+unit M6A    n 5 2 3   DP   NB  VSS
+unit M16    n 1 2 1   VNC  VNC VSS
+unit M6B    n 5 2 3   DN   NB  VSS
+unit M12B   n 5 2 17  OUTN CMC VSS
+dummy DN8   n 5 2 1
+
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
+
+proc channel_nets {channel} {
+    set nets {}
+    foreach row $::rows {
+        foreach name $::row_units($row) {
+            lassign $::unit($name) type w l nf drain gate source
+            if {$channel eq "$row.up"} {set found [list $drain $gate]}
+            if {$channel eq "$row.dn"} {set found [list $source $::tie($name)]}
+            if {[info exists found]} {
+                foreach net $found {
+                    if {$net ni $nets} {lappend nets $net}
+                }
+                unset found
+            }
+        }
+    }
+    return $nets
+}
+
+proc channel_height {count} {
+    return [expr {$count * $::track_pitch + 1.0}]
+}
+
+set cursor 0.0
+set left_edge 0.0
+set right_edge 0.0
+foreach row $rows {
+    set up_nets [channel_nets $row.up]
+    set channel_base($row.up) [expr {$cursor - [channel_height [llength $up_nets]] + 0.6}]
+    set channel_step($row.up) $track_pitch
+    set channel_order($row.up) [lreverse $up_nets]
+
+    set tallest 0.0
+    set total 0.0
+    foreach name $row_units($row) {
+        lassign $unit($name) type w
+        set tallest [expr {max($tallest, $w)}]
+        set total [expr {$total + [unit_width $name] + 2 * $unit_margin + $row_gap($row)}]
+    }
+    set total [expr {$total - $row_gap($row)}]
+    set y [expr {$cursor - [channel_height [llength $up_nets]] - 1.2 - $tallest}]
+    set x [expr {-$total / 2.0 + $unit_margin}]
+    set left_edge  [expr {min($left_edge, -$total / 2.0)}]
+    set right_edge [expr {max($right_edge, $total / 2.0)}]
+    foreach name $row_units($row) {
+        draw_unit $name $x $y $row
+        set x [expr {$x + [unit_width $name] + 2 * $unit_margin + $row_gap($row)}]
+    }
+    # A shared well gets a second tie along its top, because fingers of
+    # 19.5 um would leave the far diffusion more than 20 um from the lower one.
+    if {$row_well($row) eq "shared"} {
+        set half [expr {$total / 2.0 + 1.0}]
+        set tap [expr {$y + $tallest + 1.45}]
+        rect nwell [expr {-$half - 0.7}] [expr {$y - 2.9}] \
+            [expr {$half + 0.7}] [expr {$tap + 0.84}]
+        rect hvnsd [expr {-$half - 0.07}] [expr {$tap - 0.22}] \
+            [expr {$half + 0.07}] [expr {$tap + 0.22}]
+        rect hvnsc [expr {-$half}] [expr {$tap - 0.15}] $half [expr {$tap + 0.15}]
+        rect metal1 [expr {-$half - 0.05}] [expr {$tap - 0.15}] \
+            [expr {$half + 0.05}] [expr {$tap + 0.15}]
+        foreach end {-1 1} {
+            set x [expr {$end * ($half - 0.5)}]
+            via via1 $x $tap
+            pin VDD $x $tap $row.up
+        }
+    }
+
+    set dn_nets [channel_nets $row.dn]
+    set channel_base($row.dn) [expr {$y - 3.5}]
+    set channel_step($row.dn) [expr {-$track_pitch}]
+    set channel_order($row.dn) $dn_nets
+    set cursor [expr {$y - 3.5 - [channel_height [llength $dn_nets]]}]
+}
+
+# Miller branches below the rows, mirrored about x = 0
+set miller_y [expr {$cursor - 50.0}]
+set cap_top [draw_miller A -1.5 $miller_y -1 XRZA XCCA OUTN INP]
+draw_miller B 1.5 $miller_y 1 XRZB XCCB OUTP INN
+set miller_nets {}
+foreach entry $pins {
+    lassign $entry net x y channel
+    if {$channel eq "miller.up" && $net ni $miller_nets} {lappend miller_nets $net}
+}
+set channel_base(miller.up) [expr {$cap_top + 3.0}]
+set channel_step(miller.up) $track_pitch
+set channel_order(miller.up) $miller_nets
+
+# ---------------------------------------------------------------------------
+# Tracks and stubs
+# ---------------------------------------------------------------------------
+
+proc track_y {channel net} {
+    set index [lsearch -exact $::channel_order($channel) $net]
+    return [expr {$::channel_base($channel) + $index * $::channel_step($channel)}]
+}
+
+set net_channels [dict create]
+foreach entry $pins {
+    lassign $entry net x y channel
+    dict lappend track_x $channel,$net $x
+    if {![dict exists $net_channels $net] ||
+        $channel ni [dict get $net_channels $net]} {
+        dict lappend net_channels $net $channel
+    }
+}
+
+# trunk positions beside the widest row
+set left_count 0
+set right_count 0
+set trunk_x [dict create]
+dict for {net channels} $net_channels {
+    if {[llength $channels] < 2} continue
+    if {[dict get $trunk_side $net] eq "L"} {
+        dict set trunk_x $net [expr {$left_edge - 2.0 - $left_count * $trunk_pitch}]
+        incr left_count
+    } else {
+        dict set trunk_x $net [expr {$right_edge + 2.0 + $right_count * $trunk_pitch}]
+        incr right_count
+    }
+}
+
+foreach entry $pins {
+    lassign $entry net x y channel
+    set target [track_y $channel $net]
+    set half [expr {$stub_width / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {min($y, $target)}] \
+        [expr {$x + $half}] [expr {max($y, $target)}]
+    via via2 $x $target
+}
+
+dict for {key xs} $track_x {
+    lassign [split $key ,] channel net
+    if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
+    set y [track_y $channel $net]
+    set half [expr {$track_width / 2.0}]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + $half}]
+    set track_at($channel,$net) $y
+}
+
+dict for {net x} $trunk_x {
+    set ys {}
+    foreach channel [dict get $net_channels $net] {
+        set y [track_y $channel $net]
+        lappend ys $y
+        via via3 $x $y
+    }
+    set half [expr {$net in {VDD VSS} ? $rail_width / 2.0 : 0.3}]
+    rect metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set trunk_middle($net) [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Ports and probed nets
+# ---------------------------------------------------------------------------
+
+proc net_label {net} {
+    if {[dict exists $::trunk_x $net]} {
+        set x [dict get $::trunk_x $net]
+        set y $::trunk_middle($net)
+        box values [snap [expr {$x - 0.2}]] [snap [expr {$y - 0.2}]] \
+            [snap [expr {$x + 0.2}]] [snap [expr {$y + 0.2}]]
+        label $net c metal4
+    } else {
+        set channel [lindex [dict get $::net_channels $net] 0]
+        set xs [dict get $::track_x $channel,$net]
+        set x [lindex $xs 0]
+        set y [track_y $channel $net]
+        box values [snap [expr {$x - 0.2}]] [snap [expr {$y - 0.2}]] \
+            [snap [expr {$x + 0.2}]] [snap [expr {$y + 0.2}]]
+        label $net c metal3
+    }
+}
+
+foreach net {VDD VSS INP INN OUTP OUTN PB NB CMC} {
+    net_label $net
+    findlabel $net
+    port make
+}
+findlabel VDD
+port use power
+port class inout
+findlabel VSS
+port use ground
+port class inout
+
+foreach net {TA TB BA BB} {
+    net_label $net
+}
+
+# Magic writes no EXTBlock over rppd, and without it the resistor is no
+# device, so the layer goes out as a mask hint of the top cell.
+property MASKHINTS_EXTBLOCK [lmap value $extblock {snap $value}]
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+select top cell
+puts "ramsense_stage2 bounding box: [box values]"
+gds write ramsense_stage2.gds
+quit -noprompt
