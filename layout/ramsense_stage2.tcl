@@ -26,11 +26,11 @@ set rail_width   2.0
 set rows      {}
 set pins      {}
 set extblock  {}
-set trunk_side [dict create \
-    VDD L  VSS R  PB L  NB R  VNC L  CMC R \
-    INP L  INN R  OUTP L OUTN R \
-    UP L   UN R   DP L  DN R  SA L  SB R \
-    TA L   TB R   BA L  BB R  YA L  YB R  ZA L  ZB R]
+set trunk_pairs {
+    {VDD  VSS}  {PB   NB}   {VNC CMC}  {INP INN}
+    {OUTP OUTN} {UP   UN}   {DP  DN}   {SA  SB}
+    {TA   TB}   {BA   BB}   {YA  YB}   {ZA  ZB}
+}
 
 # ---------------------------------------------------------------------------
 # Painting helpers
@@ -41,7 +41,8 @@ proc snap {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -104,6 +105,13 @@ proc unit_width {name} {
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
 
+# Local x of the unit being drawn, measured from its diffusion's left edge,
+# or from the right edge for a unit right of the axis.
+proc at {u} {
+    lassign $::mirror origin sense
+    return [expr {$origin + $sense * $u}]
+}
+
 # Draws unit NAME with its diffusion's lower left corner at (X, Y).
 proc draw_unit {name x y row} {
     lassign $::unit($name) type w l nf drain gate source
@@ -114,60 +122,63 @@ proc draw_unit {name x y row} {
     magic::gencell sg13g2::sg13_hv_${type}mos $name w $w l $l nf $nf \
         guard 0 topc 1 botc 0 viagate 0
     lassign [box values] x1 y1 x2 y2
-    set width [expr {$x2 - $x1 - 2 * $xo}]
-    if {abs($width - [unit_width $name]) > 0.01} {
-        error "$name: drawn $width um wide, expected [unit_width $name]"
+    set width [unit_width $name]
+    if {abs($x2 - $x1 - 2 * $xo - $width) > 0.01} {
+        error "$name: drawn [expr {$x2 - $x1 - 2 * $xo}] um wide, expected $width"
+    }
+    if {$x + $width / 2.0 > 0.01} {
+        set ::mirror [list [expr {$x + $width}] -1]
+    } else {
+        set ::mirror [list $x 1]
     }
     set top [expr {$y + $w}]
     set pitch [expr {$l + 0.38}]
 
     # gate line
-    set last_gate [expr {$x + 0.15 + ($nf - 0.5) * $pitch}]
-    rect metal1 [expr {$x - 0.46}] [expr {$top + 0.14}] \
-        [expr {$last_gate + 0.08}] [expr {$top + 0.30}]
-    via via1 [expr {$x - 0.46}] [expr {$top + 0.28}]
-    pin $gate [expr {$x - 0.46}] [expr {$top + 0.28}] $row.up
+    set last_gate [expr {0.15 + ($nf - 0.5) * $pitch}]
+    rect metal1 [at -0.46] [expr {$top + 0.14}] \
+        [at [expr {$last_gate + 0.08}]] [expr {$top + 0.30}]
+    via via1 [at -0.46] [expr {$top + 0.28}]
+    pin $gate [at -0.46] [expr {$top + 0.28}] $row.up
 
     # drain strips and bar
     for {set strip 0} {$strip <= $nf} {incr strip 2} {
-        set center [expr {$x + 0.15 + $strip * $pitch}]
-        rect metal2 [expr {$center - 0.1}] [expr {$top - 0.03}] \
-            [expr {$center + 0.1}] [expr {$top + 1.0}]
+        set center [expr {0.15 + $strip * $pitch}]
+        rect metal2 [at [expr {$center - 0.1}]] [expr {$top - 0.03}] \
+            [at [expr {$center + 0.1}]] [expr {$top + 1.0}]
     }
-    rect metal2 [expr {$x + 0.05}] [expr {$top + 0.6}] \
-        [expr {$center + 0.1}] [expr {$top + 1.0}]
-    pin $drain $center [expr {$top + 0.8}] $row.up
+    rect metal2 [at 0.05] [expr {$top + 0.6}] \
+        [at [expr {$center + 0.1}]] [expr {$top + 1.0}]
+    pin $drain [at $center] [expr {$top + 0.8}] $row.up
 
     # source strips and bar
     for {set strip 1} {$strip <= $nf} {incr strip 2} {
-        set center [expr {$x + 0.15 + $strip * $pitch}]
-        rect metal2 [expr {$center - 0.1}] [expr {$y - 1.3}] \
-            [expr {$center + 0.1}] [expr {$y + 0.03}]
+        set center [expr {0.15 + $strip * $pitch}]
+        rect metal2 [at [expr {$center - 0.1}]] [expr {$y - 1.3}] \
+            [at [expr {$center + 0.1}]] [expr {$y + 0.03}]
     }
-    set first_source [expr {$x + 0.15 + $pitch}]
-    rect metal2 [expr {$first_source - 0.1}] [expr {$y - 1.3}] \
-        [expr {$center + 0.1}] [expr {$y - 0.9}]
-    pin $source $first_source [expr {$y - 1.1}] $row.dn
+    set first_source [expr {0.15 + $pitch}]
+    rect metal2 [at [expr {$first_source - 0.1}]] [expr {$y - 1.3}] \
+        [at [expr {$center + 0.1}]] [expr {$y - 0.9}]
+    pin $source [at $first_source] [expr {$y - 1.1}] $row.dn
 
     # well or substrate tie
-    set tap_right [expr {$x + [unit_width $name]}]
     if {$type eq "p"} {
         set contact hvnsc
         set implant hvnsd
-        rect nwell [expr {$x - 1.3}] [expr {$y - 2.9}] \
-            [expr {$tap_right + 0.7}] [expr {$top + 0.62}]
+        rect nwell [at -1.3] [expr {$y - 2.9}] \
+            [at [expr {$width + 0.7}]] [expr {$top + 0.62}]
     } else {
         set contact hvpsc
         set implant hvpsd
     }
-    rect $implant [expr {$x - 0.67}] [expr {$y - 2.27}] \
-        [expr {$tap_right + 0.07}] [expr {$y - 1.83}]
-    rect $contact [expr {$x - 0.6}] [expr {$y - 2.2}] \
-        $tap_right [expr {$y - 1.9}]
-    rect metal1 [expr {$x - 0.65}] [expr {$y - 2.2}] \
-        [expr {$tap_right + 0.05}] [expr {$y - 1.9}]
-    via via1 [expr {$x - 0.46}] [expr {$y - 2.05}]
-    pin $::tie($name) [expr {$x - 0.46}] [expr {$y - 2.05}] $row.dn
+    rect $implant [at -0.67] [expr {$y - 2.27}] \
+        [at [expr {$width + 0.07}]] [expr {$y - 1.83}]
+    rect $contact [at -0.6] [expr {$y - 2.2}] [at $width] [expr {$y - 1.9}]
+    rect metal1 [at -0.65] [expr {$y - 2.2}] \
+        [at [expr {$width + 0.05}]] [expr {$y - 1.9}]
+    via via1 [at -0.46] [expr {$y - 2.05}]
+    pin $::tie($name) [at -0.46] [expr {$y - 2.05}] $row.dn
 }
 
 # ---------------------------------------------------------------------------
@@ -176,7 +187,7 @@ proc draw_unit {name x y row} {
 
 # Miller branch of one side: the capacitor's outer edge at X (DIRECTION -1
 # puts it left of X and the resistor further left), bottom at Y.
-proc draw_miller {suffix x y direction rz cc output input} {
+proc draw_miller {x y direction rz cc output input} {
     set side 37.7
     set cap_x [expr {$direction < 0 ? $x - $side : $x}]
     box values [snap $cap_x] [snap $y] [snap $cap_x] [snap $y]
@@ -361,7 +372,6 @@ proc channel_height {count} {
 }
 
 set cursor 0.0
-set left_edge 0.0
 set right_edge 0.0
 foreach row $rows {
     set up_nets [channel_nets $row.up]
@@ -379,8 +389,7 @@ foreach row $rows {
     set total [expr {$total - $row_gap($row)}]
     set y [expr {$cursor - [channel_height [llength $up_nets]] - 1.2 - $tallest}]
     set x [expr {-$total / 2.0 + $unit_margin}]
-    set left_edge  [expr {min($left_edge, -$total / 2.0)}]
-    set right_edge [expr {max($right_edge, $total / 2.0)}]
+    set right_edge [expr {max($right_edge, $total / 2.0 + 1.7)}]
     foreach name $row_units($row) {
         draw_unit $name $x $y $row
         set x [expr {$x + [unit_width $name] + 2 * $unit_margin + $row_gap($row)}]
@@ -413,8 +422,8 @@ foreach row $rows {
 
 # Miller branches below the rows, mirrored about x = 0
 set miller_y [expr {$cursor - 50.0}]
-set cap_top [draw_miller A -1.5 $miller_y -1 XRZA XCCA OUTN INP]
-draw_miller B 1.5 $miller_y 1 XRZB XCCB OUTP INN
+set cap_top [draw_miller -1.5 $miller_y -1 XRZA XCCA OUTN INP]
+draw_miller 1.5 $miller_y 1 XRZB XCCB OUTP INN
 set miller_nets {}
 foreach entry $pins {
     lassign $entry net x y channel
@@ -443,19 +452,18 @@ foreach entry $pins {
     }
 }
 
-# trunk positions beside the widest row
-set left_count 0
-set right_count 0
+# trunk positions beside the widest row, each pair mirrored about x = 0
 set trunk_x [dict create]
-dict for {net channels} $net_channels {
-    if {[llength $channels] < 2} continue
-    if {[dict get $trunk_side $net] eq "L"} {
-        dict set trunk_x $net [expr {$left_edge - 2.0 - $left_count * $trunk_pitch}]
-        incr left_count
-    } else {
-        dict set trunk_x $net [expr {$right_edge + 2.0 + $right_count * $trunk_pitch}]
-        incr right_count
+set offset 2.0
+foreach pair $trunk_pairs {
+    lassign $pair left right
+    foreach net $pair sense {-1 1} {
+        if {[dict exists $net_channels $net] &&
+            [llength [dict get $net_channels $net]] > 1} {
+            dict set trunk_x $net [expr {$sense * ($right_edge + $offset)}]
+        }
     }
+    set offset [expr {$offset + $trunk_pitch}]
 }
 
 foreach entry $pins {
