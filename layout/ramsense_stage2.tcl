@@ -2,11 +2,6 @@
 # ramsense_stage2.tcl    Layout of the stage-2 output stage
 # ---------------------------------------------------------------------------
 
-# Devices stand in rows, with the A half left of x = 0 and the B half right.
-# Every unit brings its drain and gate up and its source and well tie down on
-# Metal2 stubs, to Metal3 tracks in a channel of its own row. Nets met in
-# more than one channel are joined by Metal4 trunks beside the rows.
-
 units microns
 drc off
 load ramsense_stage2
@@ -15,21 +10,21 @@ load ramsense_stage2
 # Dimensions (um)
 # ---------------------------------------------------------------------------
 
-set track_width  0.4
-set track_pitch  1.0
-set stub_width   0.3
-set pad_size     0.4
-set unit_margin  1.3
-set trunk_pitch  2.0
-set rail_width   2.0
+set track_width   0.4
+set track_pitch   1.0
+set stub_width    0.3
+set pad_size      0.4
+set unit_margin   1.3
+set trunk_pitch   2.0
+set rail_width    2.0
 
-set rows      {}
-set pins      {}
-set extblock  {}
+set rows        {}
+set pins        {}
+set extblock    {}
 set trunk_pairs {
-    {VDD  VSS}  {PB   NB}   {VNC CMC}  {INP INN}
-    {OUTP OUTN} {UP   UN}   {DP  DN}   {SA  SB}
-    {TA   TB}   {BA   BB}   {YA  YB}   {ZA  ZB}
+    {VDD  VSS}  {PB NB}  {VNC CMC}  {INP INN}
+    {OUTP OUTN} {UP UN}  {DP  DN}   {SA  SB}
+    {TA   TB}   {BA BB}  {YA  YB}   {ZA  ZB}
 }
 
 # ---------------------------------------------------------------------------
@@ -52,10 +47,10 @@ proc square {layer x y size} {
         [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# A via is painted with its own pads on both metals, because the contact
-# type alone leaves only 0.035 um of metal around the cut.
+# A via gets pads of its own on both metals, because the contact type alone
+# leaves less than the 0.05 um of metal that V1.c1 asks around the cut.
 proc via {type x y} {
-    set metals {via1 {metal1 metal2} via2 {metal2 metal3} \
+    set metals {via1 {metal1 metal2} via2 {metal2 metal3}
                 via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach metal [dict get $metals $type] {
         square $metal $x $y $::pad_size
@@ -63,68 +58,74 @@ proc via {type x y} {
     square $type $x $y 0.26
 }
 
+# pin NET X Y CHANNEL: a Metal2 stub from (X, Y) to the net's track
 proc pin {net x y channel} {
     lappend ::pins [list $net $x $y $channel]
 }
 
 # ---------------------------------------------------------------------------
-# Netlist of the rows
+# Devices and rows
 # ---------------------------------------------------------------------------
 
-proc row {name well gap} {
-    lappend ::rows $name
-    set ::row_well($name)  $well
-    set ::row_gap($name)   $gap
-    set ::row_units($name) {}
-}
-
-# unit NAME TYPE W L NF DRAIN GATE SOURCE: W is one finger's width
-proc unit {name type w l nf drain gate source} {
-    set row [lindex $::rows end]
-    lappend ::row_units($row) $name
-    set ::unit($name) [list $type $w $l $nf $drain $gate $source]
+# device NAME TYPE W L NF DRAIN GATE SOURCE, with W one finger's width and
+# NF the fingers of one unit; the row patterns repeat the unit.
+proc device {name type w l nf drain gate source} {
+    set ::device($name) [list $type $w $l $nf $drain $gate $source]
     set ::tie($name) [expr {$type eq "p" ? "VDD" : "VSS"}]
 }
 
 proc dummy {name type w l nf} {
     set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
-    unit $name $type $w $l $nf $rail $rail $rail
+    device $name $type $w $l $nf $rail $rail $rail
 }
 
-# tie NAME NET: the well or substrate tie under unit NAME
+# tie NAME NET: the well or substrate tie under every unit of NAME
 proc tie {name net} {
     set ::tie($name) $net
+}
+
+proc row {name well gap pattern} {
+    lappend ::rows $name
+    set ::row_well($name)  $well
+    set ::row_gap($name)   $gap
+    set ::row_units($name) {}
+    foreach name_of_device $pattern {
+        set unit ${name_of_device}_[incr ::unit_count($name_of_device)]
+        set ::unit_device($unit) $name_of_device
+        lappend ::row_units($name) $unit
+    }
 }
 
 # ---------------------------------------------------------------------------
 # Unit drawing
 # ---------------------------------------------------------------------------
 
-proc unit_width {name} {
-    lassign $::unit($name) type w l nf
+proc unit_width {unit} {
+    lassign $::device($::unit_device($unit)) type w l nf
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
 
-# Local x of the unit being drawn, measured from its diffusion's left edge,
-# or from the right edge for a unit right of the axis.
+# Units right of the axis are wired as the mirror image of those left of it:
+# at gives the x of a point U um from the diffusion's outer edge.
 proc at {u} {
     lassign $::mirror origin sense
     return [expr {$origin + $sense * $u}]
 }
 
-# Draws unit NAME with its diffusion's lower left corner at (X, Y).
-proc draw_unit {name x y row} {
-    lassign $::unit($name) type w l nf drain gate source
+# Draws UNIT with its diffusion's lower left corner at (X, Y).
+proc draw_unit {unit x y row} {
+    set name $::unit_device($unit)
+    lassign $::device($name) type w l nf drain gate source
     set xo [expr {$type eq "p" ? 0.62 : 0.0}]
     set yo [expr {$type eq "p" ? 0.62 : 0.18}]
     box values [snap [expr {$x - $xo}]] [snap [expr {$y - $yo}]] \
         [snap [expr {$x - $xo}]] [snap [expr {$y - $yo}]]
-    magic::gencell sg13g2::sg13_hv_${type}mos $name w $w l $l nf $nf \
+    magic::gencell sg13g2::sg13_hv_${type}mos $unit w $w l $l nf $nf \
         guard 0 topc 1 botc 0 viagate 0
     lassign [box values] x1 y1 x2 y2
-    set width [unit_width $name]
+    set width [unit_width $unit]
     if {abs($x2 - $x1 - 2 * $xo - $width) > 0.01} {
-        error "$name: drawn [expr {$x2 - $x1 - 2 * $xo}] um wide, expected $width"
+        error "$unit: drawn [expr {$x2 - $x1 - 2 * $xo}] um wide, expected $width"
     }
     if {$x + $width / 2.0 > 0.01} {
         set ::mirror [list [expr {$x + $width}] -1]
@@ -182,11 +183,11 @@ proc draw_unit {name x y row} {
 }
 
 # ---------------------------------------------------------------------------
-# Passives
+# Miller branch
 # ---------------------------------------------------------------------------
 
-# Miller branch of one side: the capacitor's outer edge at X (DIRECTION -1
-# puts it left of X and the resistor further left), bottom at Y.
+# The capacitor's inner edge is at X and its bottom at Y. DIRECTION -1 builds
+# the left branch, with the resistor outside the capacitor.
 proc draw_miller {x y direction rz cc output input} {
     set side 37.7
     set cap_x [expr {$direction < 0 ? $x - $side : $x}]
@@ -196,30 +197,30 @@ proc draw_miller {x y direction rz cc output input} {
     set cap_center [expr {($x1 + $x2) / 2.0}]
     set cap_middle [expr {($y1 + $y2) / 2.0}]
     set cap_outer  [expr {$direction < 0 ? $x1 : $x2}]
-    set cap_top $y2
+    set cap_top    $y2
 
-    # top plate up to Metal2
+    # top plate down to Metal2
     set top_via [expr {$cap_top + 1.55}]
+    set stack   [expr {$cap_center - $direction * 1.5}]
     rect metal6 [expr {$cap_center - 1.0}] [expr {$cap_top - 2.0}] \
         [expr {$cap_center + 1.0}] [expr {$top_via + 0.85}]
-    rect metal5 [expr {$cap_center - 0.5}] [expr {$top_via - 0.5}] \
-        [expr {$cap_center + 2.0}] [expr {$top_via + 0.5}]
+    rect metal5 [expr {$cap_center + $direction * 0.5}] [expr {$top_via - 0.5}] \
+        [expr {$cap_center - $direction * 2.0}] [expr {$top_via + 0.5}]
     square via5 $cap_center $top_via 0.62
-    set stack [expr {$cap_center + 1.5}]
     via via4 $stack $top_via
     via via3 $stack $top_via
     via via2 $stack $top_via
     pin $input $stack $top_via miller.up
 
-    # bottom plate out to Metal2 beside the resistor
+    # bottom plate out to Metal2
     set bottom_stack [expr {$cap_outer + $direction * 1.2}]
-    rect metal5 [expr {min($cap_outer, $bottom_stack)}] [expr {$cap_middle - 0.5}] \
-        [expr {max($cap_outer, $bottom_stack)}] [expr {$cap_middle + 0.5}]
+    rect metal5 $cap_outer [expr {$cap_middle - 0.5}] \
+        $bottom_stack [expr {$cap_middle + 0.5}]
     via via4 $bottom_stack $cap_middle
     via via3 $bottom_stack $cap_middle
     via via2 $bottom_stack $cap_middle
 
-    # resistor, its far end on the Miller node
+    # resistor
     # The generator draws the guard ring 0.46 um left of and below the box.
     set rz_x [expr {$cap_outer + $direction * 3.5 - 2.02 + 0.46}]
     set rz_y [expr {$cap_middle + 8.0}]
@@ -228,139 +229,115 @@ proc draw_miller {x y direction rz cc output input} {
     lassign [box values] x1 y1 x2 y2
     set rz_center [expr {($x1 + $x2) / 2.0}]
     set rz_middle [expr {($y1 + $y2) / 2.0}]
-    rect metal2 [expr {$rz_center - 0.2}] $cap_middle \
-        [expr {$rz_center + 0.2}] [expr {$rz_middle - 5.0}]
-    rect metal2 [expr {min($rz_center, $bottom_stack) - 0.2}] [expr {$cap_middle - 0.2}] \
-        [expr {max($rz_center, $bottom_stack) + 0.2}] [expr {$cap_middle + 0.2}]
-    pin $output $rz_center [expr {$rz_middle + 5.14}] miller.up
     lappend ::extblock [expr {$rz_center - 1.18}] [expr {$rz_middle - 5.51}] \
         [expr {$rz_center + 1.18}] [expr {$rz_middle + 5.51}]
-    set ring [expr {$rz_center - 1.56}]
+
+    # Miller node
+    rect metal2 [expr {$rz_center - 0.2}] $cap_middle \
+        [expr {$rz_center + 0.2}] [expr {$rz_middle - 5.0}]
+    rect metal2 [expr {$rz_center + $direction * 0.2}] [expr {$cap_middle - 0.2}] \
+        [expr {$bottom_stack - $direction * 0.2}] [expr {$cap_middle + 0.2}]
+
+    # output end and guard ring
+    pin $output $rz_center [expr {$rz_middle + 5.14}] miller.up
+    set ring [expr {$rz_center + $direction * 1.56}]
     via via1 $ring $rz_middle
     pin VSS $ring $rz_middle miller.up
     return $cap_top
 }
 
 # ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+# level-shift followers
+device M1A  p 9.75 1 2   VSS INP UP
+device M1B  p 9.75 1 2   VSS INN UN
+device M2A  n 6 1 1      VDD INP DP
+device M2B  n 6 1 1      VDD INN DN
+tie    M1A  UP
+tie    M1B  UN
+
+# follower bias
+device M5A  p 15 2 3     UP  PB  VDD
+device M5B  p 15 2 3     UN  PB  VDD
+device M6A  n 5 2 3      DP  NB  VSS
+device M6B  n 5 2 3      DN  NB  VSS
+
+# cross-coupled core
+device M3A  n 4.5 0.5 2  TA  UP  SA
+device M4B  p 12 0.5 2   BA  DN  SA
+device M3B  n 4.5 0.5 2  TB  UN  SB
+device M4A  p 12 0.5 2   BB  DP  SB
+tie    M4B  SA
+tie    M4A  SB
+
+# PMOS mirrors
+device M7A  p 19.5 0.5 2 TA   TA  VDD
+device M7B  p 19.5 0.5 2 TB   TB  VDD
+device M9A  p 19.5 0.5 2 OUTP TA  VDD
+device M9B  p 19.5 0.5 2 OUTN TB  VDD
+
+# cascoded NMOS mirrors
+device M13A n 10 0.5 4   BA   VNC YA
+device M13B n 10 0.5 4   BB   VNC YB
+device M8A  n 10 0.5 2   YA   BA  VSS
+device M8B  n 10 0.5 2   YB   BB  VSS
+device M14B n 10 0.5 4   OUTP VNC ZB
+device M10B n 10 0.5 2   ZB   BB  VSS
+device M14A n 10 0.5 4   OUTN VNC ZA
+device M10A n 10 0.5 2   ZA   BA  VSS
+
+# cascode gate line
+device M15  p 15 2 1     VNC PB  VDD
+device M16  n 1 2 1      VNC VNC VSS
+
+# common-mode pull-ups and steered pull-downs
+device M11A p 15 2 4     OUTP PB  VDD
+device M11B p 15 2 4     OUTN PB  VDD
+device M12A n 5 2 17     OUTP CMC VSS
+device M12B n 5 2 17     OUTN CMC VSS
+
+# row-end dummies
+dummy  DM1  p 19.5 0.5 2
+dummy  DM2  p 15 2 1
+dummy  DM3  p 9.75 1 2
+dummy  DM4  p 12 0.5 2
+dummy  DM5  n 6 1 1
+dummy  DM6  n 10 0.5 2
+dummy  DM7  n 10 0.5 2
+dummy  DM8  n 5 2 1
+
+# ---------------------------------------------------------------------------
 # Rows, top to bottom
 # ---------------------------------------------------------------------------
 
-# PMOS mirrors, k2 = 3, interdigitated
-row mirror_p shared 2.0
-dummy DP1   p 19.5 0.5 2
-unit M9A_1  p 19.5 0.5 2  OUTP TA VDD
-unit M9A_2  p 19.5 0.5 2  OUTP TA VDD
-unit M7A    p 19.5 0.5 2  TA   TA VDD
-unit M9A_3  p 19.5 0.5 2  OUTP TA VDD
-unit M9B_3  p 19.5 0.5 2  OUTN TB VDD
-unit M7B    p 19.5 0.5 2  TB   TB VDD
-unit M9B_2  p 19.5 0.5 2  OUTN TB VDD
-unit M9B_1  p 19.5 0.5 2  OUTN TB VDD
-dummy DP2   p 19.5 0.5 2
-
-# Icm pull-ups, follower bias and cascode bias
-row bias_p shared 2.0
-dummy DP3   p 15 2 1
-unit M11A_1 p 15 2 4  OUTP PB VDD
-unit M11A_2 p 15 2 4  OUTP PB VDD
-unit M5A    p 15 2 3  UP   PB VDD
-unit M15    p 15 2 1  VNC  PB VDD
-unit M5B    p 15 2 3  UN   PB VDD
-unit M11B_2 p 15 2 4  OUTN PB VDD
-unit M11B_1 p 15 2 4  OUTN PB VDD
-dummy DP4   p 15 2 1
-
-# level-shift followers, ABBA, each unit in its own well
-row follower_p own 3.0
-dummy DP5   p 9.75 1 2
-unit M1A_1  p 9.75 1 2  VSS INP UP
-tie  M1A_1  UP
-unit M1B_1  p 9.75 1 2  VSS INN UN
-tie  M1B_1  UN
-unit M1B_2  p 9.75 1 2  VSS INN UN
-tie  M1B_2  UN
-unit M1A_2  p 9.75 1 2  VSS INP UP
-tie  M1A_2  UP
-dummy DP6   p 9.75 1 2
-
-# core PMOS, ABBA, each unit in its own well
-row core_p own 3.0
-dummy DP7   p 12 0.5 2
-unit M4A_1  p 12 0.5 2  BB DP SB
-tie  M4A_1  SB
-unit M4B_1  p 12 0.5 2  BA DN SA
-tie  M4B_1  SA
-unit M4B_2  p 12 0.5 2  BA DN SA
-tie  M4B_2  SA
-unit M4A_2  p 12 0.5 2  BB DP SB
-tie  M4A_2  SB
-dummy DP8   p 12 0.5 2
-
-# followers M2 around the core NMOS M3, both ABBA
-row core_n own 1.5
-dummy DN1   n 6 1 1
-unit M2A_1  n 6 1 1      VDD INP DP
-unit M2B_1  n 6 1 1      VDD INN DN
-unit M3A_1  n 4.5 0.5 2  TA  UP  SA
-unit M3B_1  n 4.5 0.5 2  TB  UN  SB
-unit M3B_2  n 4.5 0.5 2  TB  UN  SB
-unit M3A_2  n 4.5 0.5 2  TA  UP  SA
-unit M2B_2  n 6 1 1      VDD INN DN
-unit M2A_2  n 6 1 1      VDD INP DP
-dummy DN2   n 6 1 1
-
-# NMOS cascodes
-row cascode_n own 1.5
-dummy DN3   n 10 0.5 2
-unit M14A_1 n 10 0.5 4  OUTN VNC ZA
-unit M13A   n 10 0.5 4  BA   VNC YA
-unit M14A_2 n 10 0.5 4  OUTN VNC ZA
-unit M14A_3 n 10 0.5 4  OUTN VNC ZA
-unit M14B_3 n 10 0.5 4  OUTP VNC ZB
-unit M14B_2 n 10 0.5 4  OUTP VNC ZB
-unit M13B   n 10 0.5 4  BB   VNC YB
-unit M14B_1 n 10 0.5 4  OUTP VNC ZB
-dummy DN4   n 10 0.5 2
-
-# NMOS mirrors, k2 = 3, interdigitated
-row mirror_n own 1.5
-dummy DN5   n 10 0.5 2
-unit M10A_1 n 10 0.5 2  ZA BA VSS
-unit M10A_2 n 10 0.5 2  ZA BA VSS
-unit M8A    n 10 0.5 2  YA BA VSS
-unit M10A_3 n 10 0.5 2  ZA BA VSS
-unit M10B_3 n 10 0.5 2  ZB BB VSS
-unit M8B    n 10 0.5 2  YB BB VSS
-unit M10B_2 n 10 0.5 2  ZB BB VSS
-unit M10B_1 n 10 0.5 2  ZB BB VSS
-dummy DN6   n 10 0.5 2
-
-# Icm pull-downs, follower bias and cascode bias
-row bias_n own 1.5
-dummy DN7   n 5 2 1
-unit M12A   n 5 2 17  OUTP CMC VSS
-unit M6A    n 5 2 3   DP   NB  VSS
-unit M16    n 1 2 1   VNC  VNC VSS
-unit M6B    n 5 2 3   DN   NB  VSS
-unit M12B   n 5 2 17  OUTN CMC VSS
-dummy DN8   n 5 2 1
+row mirror_p   shared 2.0 {DM1 M9A M9A M7A M9A M9B M7B M9B M9B DM1}
+row bias_p     shared 2.0 {DM2 M11A M11A M5A M15 M5B M11B M11B DM2}
+row follower_p own    3.0 {DM3 M1A M1B M1B M1A DM3}
+row core_p     own    3.0 {DM4 M4A M4B M4B M4A DM4}
+row core_n     own    1.5 {DM5 M2A M2B M3A M3B M3B M3A M2B M2A DM5}
+row cascode_n  own    1.5 {DM6 M14A M13A M14A M14A M14B M14B M13B M14B DM6}
+row mirror_n   own    1.5 {DM7 M10A M10A M8A M10A M10B M8B M10B M10B DM7}
+row bias_n     own    1.5 {DM8 M12A M6A M16 M6B M12B DM8}
 
 # ---------------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------------
 
+# Each row has a channel above it for drains and gates and one below it for
+# sources and ties, so that every stub enters its channel from one side.
 proc channel_nets {channel} {
     set nets {}
     foreach row $::rows {
-        foreach name $::row_units($row) {
-            lassign $::unit($name) type w l nf drain gate source
+        foreach unit $::row_units($row) {
+            set name $::unit_device($unit)
+            lassign $::device($name) type w l nf drain gate source
+            set found {}
             if {$channel eq "$row.up"} {set found [list $drain $gate]}
             if {$channel eq "$row.dn"} {set found [list $source $::tie($name)]}
-            if {[info exists found]} {
-                foreach net $found {
-                    if {$net ni $nets} {lappend nets $net}
-                }
-                unset found
+            foreach net $found {
+                if {$net ni $nets} {lappend nets $net}
             }
         }
     }
@@ -371,34 +348,37 @@ proc channel_height {count} {
     return [expr {$count * $::track_pitch + 1.0}]
 }
 
-set cursor 0.0
+set cursor     0.0
 set right_edge 0.0
 foreach row $rows {
     set up_nets [channel_nets $row.up]
-    set channel_base($row.up) [expr {$cursor - [channel_height [llength $up_nets]] + 0.6}]
-    set channel_step($row.up) $track_pitch
+    set up_height [channel_height [llength $up_nets]]
+    set channel_base($row.up)  [expr {$cursor - $up_height + 0.6}]
+    set channel_step($row.up)  $track_pitch
     set channel_order($row.up) [lreverse $up_nets]
 
+    # units
     set tallest 0.0
-    set total 0.0
-    foreach name $row_units($row) {
-        lassign $unit($name) type w
+    set total [expr {-$row_gap($row)}]
+    foreach unit $row_units($row) {
+        lassign $device($unit_device($unit)) type w
         set tallest [expr {max($tallest, $w)}]
-        set total [expr {$total + [unit_width $name] + 2 * $unit_margin + $row_gap($row)}]
+        set total [expr {$total + [unit_width $unit] + 2 * $unit_margin + $row_gap($row)}]
     }
-    set total [expr {$total - $row_gap($row)}]
-    set y [expr {$cursor - [channel_height [llength $up_nets]] - 1.2 - $tallest}]
+    set y [expr {$cursor - $up_height - 1.2 - $tallest}]
     set x [expr {-$total / 2.0 + $unit_margin}]
     set right_edge [expr {max($right_edge, $total / 2.0 + 1.7)}]
-    foreach name $row_units($row) {
-        draw_unit $name $x $y $row
-        set x [expr {$x + [unit_width $name] + 2 * $unit_margin + $row_gap($row)}]
+    foreach unit $row_units($row) {
+        draw_unit $unit $x $y $row
+        set x [expr {$x + [unit_width $unit] + 2 * $unit_margin + $row_gap($row)}]
     }
-    # A shared well gets a second tie along its top, because fingers of
-    # 19.5 um would leave the far diffusion more than 20 um from the lower one.
+
+    # shared well
+    # It gets a second tie along its top, because fingers of 19.5 um would
+    # leave the far diffusion more than 20 um from the lower one (LU.a).
     if {$row_well($row) eq "shared"} {
         set half [expr {$total / 2.0 + 1.0}]
-        set tap [expr {$y + $tallest + 1.45}]
+        set tap  [expr {$y + $tallest + 1.45}]
         rect nwell [expr {-$half - 0.7}] [expr {$y - 2.9}] \
             [expr {$half + 0.7}] [expr {$tap + 0.84}]
         rect hvnsd [expr {-$half - 0.07}] [expr {$tap - 0.22}] \
@@ -414,13 +394,13 @@ foreach row $rows {
     }
 
     set dn_nets [channel_nets $row.dn]
-    set channel_base($row.dn) [expr {$y - 3.5}]
-    set channel_step($row.dn) [expr {-$track_pitch}]
+    set channel_base($row.dn)  [expr {$y - 3.5}]
+    set channel_step($row.dn)  [expr {-$track_pitch}]
     set channel_order($row.dn) $dn_nets
     set cursor [expr {$y - 3.5 - [channel_height [llength $dn_nets]]}]
 }
 
-# Miller branches below the rows, mirrored about x = 0
+# Miller branches
 set miller_y [expr {$cursor - 50.0}]
 set cap_top [draw_miller -1.5 $miller_y -1 XRZA XCCA OUTN INP]
 draw_miller 1.5 $miller_y 1 XRZB XCCB OUTP INN
@@ -429,12 +409,12 @@ foreach entry $pins {
     lassign $entry net x y channel
     if {$channel eq "miller.up" && $net ni $miller_nets} {lappend miller_nets $net}
 }
-set channel_base(miller.up) [expr {$cap_top + 3.0}]
-set channel_step(miller.up) $track_pitch
+set channel_base(miller.up)  [expr {$cap_top + 3.0}]
+set channel_step(miller.up)  $track_pitch
 set channel_order(miller.up) $miller_nets
 
 # ---------------------------------------------------------------------------
-# Tracks and stubs
+# Tracks, stubs and trunks
 # ---------------------------------------------------------------------------
 
 proc track_y {channel net} {
@@ -452,11 +432,10 @@ foreach entry $pins {
     }
 }
 
-# trunk positions beside the widest row, each pair mirrored about x = 0
+# trunk positions beside the widest row
 set trunk_x [dict create]
 set offset 2.0
 foreach pair $trunk_pairs {
-    lassign $pair left right
     foreach net $pair sense {-1 1} {
         if {[dict exists $net_channels $net] &&
             [llength [dict get $net_channels $net]] > 1} {
@@ -466,15 +445,16 @@ foreach pair $trunk_pairs {
     set offset [expr {$offset + $trunk_pitch}]
 }
 
+# stubs
 foreach entry $pins {
     lassign $entry net x y channel
     set target [track_y $channel $net]
     set half [expr {$stub_width / 2.0}]
-    rect metal2 [expr {$x - $half}] [expr {min($y, $target)}] \
-        [expr {$x + $half}] [expr {max($y, $target)}]
+    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $target
     via via2 $x $target
 }
 
+# tracks
 dict for {key xs} $track_x {
     lassign [split $key ,] channel net
     if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
@@ -482,9 +462,9 @@ dict for {key xs} $track_x {
     set half [expr {$track_width / 2.0}]
     rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - $half}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + $half}]
-    set track_at($channel,$net) $y
 }
 
+# trunks
 dict for {net x} $trunk_x {
     set ys {}
     foreach channel [dict get $net_channels $net] {
@@ -493,31 +473,31 @@ dict for {net x} $trunk_x {
         via via3 $x $y
     }
     set half [expr {$net in {VDD VSS} ? $rail_width / 2.0 : 0.3}]
-    rect metal4 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
-        [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    set trunk_middle($net) [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set bottom [tcl::mathfunc::min {*}$ys]
+    set top    [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$x - $half}] [expr {$bottom - 0.3}] \
+        [expr {$x + $half}] [expr {$top + 0.3}]
+    set trunk_middle($net) [expr {($bottom + $top) / 2.0}]
 }
 
 # ---------------------------------------------------------------------------
-# Ports and probed nets
+# Labels and ports
 # ---------------------------------------------------------------------------
 
+# A net with a trunk is labelled on its middle, any other on its first track.
 proc net_label {net} {
     if {[dict exists $::trunk_x $net]} {
         set x [dict get $::trunk_x $net]
         set y $::trunk_middle($net)
-        box values [snap [expr {$x - 0.2}]] [snap [expr {$y - 0.2}]] \
-            [snap [expr {$x + 0.2}]] [snap [expr {$y + 0.2}]]
-        label $net c metal4
+        set layer metal4
     } else {
         set channel [lindex [dict get $::net_channels $net] 0]
-        set xs [dict get $::track_x $channel,$net]
-        set x [lindex $xs 0]
+        set x [lindex [dict get $::track_x $channel,$net] 0]
         set y [track_y $channel $net]
-        box values [snap [expr {$x - 0.2}]] [snap [expr {$y - 0.2}]] \
-            [snap [expr {$x + 0.2}]] [snap [expr {$y + 0.2}]]
-        label $net c metal3
+        set layer metal3
     }
+    square $layer $x $y 0.4
+    label $net c $layer
 }
 
 foreach net {VDD VSS INP INN OUTP OUTN PB NB CMC} {
@@ -527,16 +507,15 @@ foreach net {VDD VSS INP INN OUTP OUTN PB NB CMC} {
 }
 findlabel VDD
 port use power
-port class inout
 findlabel VSS
 port use ground
-port class inout
 
+# mirror gate nets, probed by the testbenches
 foreach net {TA TB BA BB} {
     net_label $net
 }
 
-# Magic writes no EXTBlock over rppd, and without it the resistor is no
+# Magic writes no EXTBlock over an rppd, and without it the resistor is no
 # device, so the layer goes out as a mask hint of the top cell.
 property MASKHINTS_EXTBLOCK [lmap value $extblock {snap $value}]
 
