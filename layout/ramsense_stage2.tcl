@@ -344,6 +344,14 @@ proc channel_nets {channel} {
     return $nets
 }
 
+# Paired nets take neighbouring tracks, in the order of the trunk pairs.
+proc track_order {nets} {
+    set ranked [concat {*}$::trunk_pairs]
+    return [lsort -command [list apply {{ranked a b} {
+        expr {[lsearch $ranked $a] - [lsearch $ranked $b]}
+    }} $ranked] $nets]
+}
+
 proc channel_height {count} {
     return [expr {$count * $::track_pitch + 1.0}]
 }
@@ -355,7 +363,7 @@ foreach row $rows {
     set up_height [channel_height [llength $up_nets]]
     set channel_base($row.up)  [expr {$cursor - $up_height + 0.6}]
     set channel_step($row.up)  $track_pitch
-    set channel_order($row.up) [lreverse $up_nets]
+    set channel_order($row.up) [track_order $up_nets]
 
     # units
     set tallest 0.0
@@ -396,7 +404,7 @@ foreach row $rows {
     set dn_nets [channel_nets $row.dn]
     set channel_base($row.dn)  [expr {$y - 3.5}]
     set channel_step($row.dn)  [expr {-$track_pitch}]
-    set channel_order($row.dn) $dn_nets
+    set channel_order($row.dn) [track_order $dn_nets]
     set cursor [expr {$y - 3.5 - [channel_height [llength $dn_nets]]}]
 }
 
@@ -411,7 +419,7 @@ foreach entry $pins {
 }
 set channel_base(miller.up)  [expr {$cap_top + 3.0}]
 set channel_step(miller.up)  $track_pitch
-set channel_order(miller.up) $miller_nets
+set channel_order(miller.up) [track_order $miller_nets]
 
 # ---------------------------------------------------------------------------
 # Tracks, stubs and trunks
