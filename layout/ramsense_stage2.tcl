@@ -15,7 +15,7 @@ set track_pitch   1.0
 set stub_width    0.3
 set pad_size      0.4
 set unit_margin   1.3
-set trunk_pitch   2.0
+set trunk_space   0.6
 set rail_width    2.0
 
 set rows        {}
@@ -305,7 +305,7 @@ dummy  DM3  p 9.75 1 2
 dummy  DM4  p 12 0.5 2
 dummy  DM5  n 6 1 1
 dummy  DM6  n 10 0.5 2
-dummy  DM7  n 10 0.5 2
+dummy  DM7  n 5 2 1
 dummy  DM8  n 5 2 1
 
 # ---------------------------------------------------------------------------
@@ -318,8 +318,8 @@ row follower_p own    3.0 {DM3 M1A M1B M1B M1A DM3}
 row core_p     own    3.0 {DM4 M4A M4B M4B M4A DM4}
 row core_n     own    1.5 {DM5 M2A M2B M3A M3B M3B M3A M2B M2A DM5}
 row cascode_n  own    1.5 {DM6 M14A M13A M14A M14A M14B M14B M13B M14B DM6}
-row mirror_n   own    1.5 {DM7 M10A M10A M8A M10A M10B M8B M10B M10B DM7}
-row bias_n     own    1.5 {DM8 M12A M6A M16 M6B M12B DM8}
+row mirror_n   own    1.5 {DM7 M6A M10A M10A M8A M10A M16 M10B M8B M10B M10B M6B DM7}
+row bias_n     own    1.5 {DM8 M12A M12B DM8}
 
 # ---------------------------------------------------------------------------
 # Placement
@@ -441,16 +441,21 @@ foreach entry $pins {
 }
 
 # trunk positions beside the widest row
+proc trunk_half {nets} {
+    return [expr {"VDD" in $nets || "VSS" in $nets ? $::rail_width / 2.0 : 0.3}]
+}
+
 set trunk_x [dict create]
 set offset 2.0
 foreach pair $trunk_pairs {
+    set offset [expr {$offset + [trunk_half $pair]}]
     foreach net $pair sense {-1 1} {
         if {[dict exists $net_channels $net] &&
             [llength [dict get $net_channels $net]] > 1} {
             dict set trunk_x $net [expr {$sense * ($right_edge + $offset)}]
         }
     }
-    set offset [expr {$offset + $trunk_pitch}]
+    set offset [expr {$offset + [trunk_half $pair] + $trunk_space}]
 }
 
 # stubs
@@ -480,7 +485,7 @@ dict for {net x} $trunk_x {
         lappend ys $y
         via via3 $x $y
     }
-    set half [expr {$net in {VDD VSS} ? $rail_width / 2.0 : 0.3}]
+    set half [trunk_half $net]
     set bottom [tcl::mathfunc::min {*}$ys]
     set top    [tcl::mathfunc::max {*}$ys]
     rect metal4 [expr {$x - $half}] [expr {$bottom - 0.3}] \
