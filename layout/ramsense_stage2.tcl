@@ -22,9 +22,9 @@ set rows        {}
 set pins        {}
 set extblock    {}
 set trunk_pairs {
-    {VDD  VSS}  {PB NB}  {VNC CMC}  {INP INN}
-    {OUTP OUTN} {UP UN}  {DP  DN}   {SA  SB}
-    {TA   TB}   {BA BB}  {YA  YB}   {ZA  ZB}
+    {VDD  VSS}  {PB NB}  {INP INN}  {OUTP OUTN}
+    {UP   UN}   {DP DN}  {SA  SB}   {TA   TB}
+    {BA   BB}   {YA YB}  {ZA  ZB}
 }
 
 # ---------------------------------------------------------------------------
@@ -458,6 +458,12 @@ foreach pair $trunk_pairs {
     set offset [expr {$offset + [trunk_half $pair] + $trunk_space}]
 }
 
+# The cascode gate line has no partner, so its trunk runs on the axis and
+# couples to both halves alike.
+if {[llength [dict get $net_channels VNC]] > 1} {
+    dict set trunk_x VNC 0.0
+}
+
 # stubs
 foreach entry $pins {
     lassign $entry net x y channel
@@ -471,10 +477,32 @@ foreach entry $pins {
 dict for {key xs} $track_x {
     lassign [split $key ,] channel net
     if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
+    set span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# The two tracks of a pair in one channel are stretched to mirror images of
+# each other, so that an ABBA pair's inner net gets the length of its outer one.
+foreach pair $trunk_pairs {
+    lassign $pair left right
+    foreach channel [array names channel_order] {
+        if {![info exists span($channel,$left)] ||
+            ![info exists span($channel,$right)]} continue
+        lassign $span($channel,$left)  left_low  left_high
+        lassign $span($channel,$right) right_low right_high
+        set low  [expr {min($left_low, -$right_high)}]
+        set high [expr {max($left_high, -$right_low)}]
+        set span($channel,$left)  [list $low $high]
+        set span($channel,$right) [list [expr {-$high}] [expr {-$low}]]
+    }
+}
+
+foreach key [array names span] {
+    lassign [split $key ,] channel net
+    lassign $span($key) low high
     set y [track_y $channel $net]
     set half [expr {$track_width / 2.0}]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - $half}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + $half}]
+    rect metal3 [expr {$low - 0.2}] [expr {$y - $half}] \
+        [expr {$high + 0.2}] [expr {$y + $half}]
 }
 
 # trunks
