@@ -8,9 +8,11 @@ Stage-2 layout
 Stage 2 is drawn from the kit's sg13_hv, rppd and cap_cmim generators in
 eight device rows above the two Miller branches. The A half lies left of the
 vertical axis and the B half right of it. Every device is split into unit
-devices of the same finger width and length, and each row ends in a dummy of
-its row's unit with gate, source, drain and bulk on the rail. The rows are
-listed below from top to bottom, each pattern read from left to right.
+devices of its own finger width and length. Each row ends in a dummy unit
+(D) with the finger width and length of the unit beside it, and with gate,
+source, drain and bulk on the rail. The rows are listed below from top to
+bottom, each pattern read from left to right, with a bar at the axis where
+it falls between two units.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +38,11 @@ listed below from top to bottom, each pattern read from left to right.
    * - NMOS cascodes
      - D M14A M13A M14A M14A | M14B M14B M13B M14B D
      - substrate
-   * - NMOS mirrors
-     - D M10A M10A M8A M10A | M10B M8B M10B M10B D
+   * - NMOS mirrors and bias
+     - D M6A M10A M10A M8A M10A M16 M10B M8B M10B M10B M6B D
      - substrate
-   * - NMOS bias
-     - D M12A M6A M16 M6B M12B D
+   * - NMOS pull-downs
+     - D M12A | M12B D
      - substrate
 
 The pairs M1, M2, M3 and M4 are common-centroid (ABBA). M1 and M4 are drawn
@@ -59,8 +61,10 @@ Metal2 stubs into a channel of its own row. The channels hold one Metal3
 track for each net, and paired nets take neighbouring tracks. Nets that meet
 in more than one channel are joined by Metal4 trunks beside the rows, with
 the A net of each pair left of the block and the B net at the mirrored
-place on the right. Units right of the axis are wired as the mirror image of
-those left of it.
+place on the right. The cascode gate line VNC has no partner, and its trunk
+runs on the axis. Units right of the axis are wired as the mirror image of
+those left of it, and the two tracks of a pair in one channel are stretched
+to mirror images of each other.
 
 Ports are labelled on Metal4 or Metal3 in the order of the subcircuit. The
 mirror gate nets TA, TB, BA and BB carry plain labels, so the testbenches
@@ -82,9 +86,9 @@ function row on the extracted netlist). Its results are listed below.
    * - LVS
      - match
    * - Area
-     - 47,700 um² (183.6 um x 259.8 um)
+     - 35,633 um² (137.2 um x 259.8 um)
    * - Extracted wiring capacitance
-     - 1,101 fF
+     - 1,076 fF
    * - Function, settled error at tt
      - 0.028 %
    * - Function at ss_hot
@@ -104,31 +108,39 @@ the sum of its capacitance to every other net.
      - A (fF)
      - B (fF)
    * - TA, TB
-     - 53.5
-     - 52.5
+     - 53.0
+     - 52.3
    * - BA, BB
-     - 57.6
-     - 57.4
+     - 56.7
+     - 56.4
    * - OUTP, OUTN
-     - 150.8
-     - 140.0
+     - 153.3
+     - 146.1
    * - UP, UN
-     - 52.8
-     - 48.0
+     - 54.4
+     - 51.5
    * - DP, DN
-     - 47.2
-     - 42.7
+     - 43.9
+     - 41.9
    * - SA, SB
-     - 35.8
-     - 32.2
+     - 36.2
+     - 32.4
+   * - YA, YB
+     - 22.4
+     - 22.0
    * - ZA, ZB
-     - 47.3
-     - 47.0
+     - 45.7
+     - 45.7
    * - INP, INN
-     - 61.0
-     - 56.0
+     - 64.4
+     - 62.9
+   * - MA, MB
+     - 19.1
+     - 19.1
 
-Every A net comes out between 0 and 11 % above its B partner.
+Every A net comes out between 0 and 12 % above its B partner. The largest
+difference is on SA and SB. SA couples 5.3 fF to VDD and SB 0.8 fF, and the
+SA track lies next to the VDD track in the core PMOS source channel.
 
 4. Failures met while drawing
 =============================
