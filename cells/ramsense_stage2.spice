@@ -61,5 +61,4 @@ XRZA OUTN MA VSS rppd w=2u l=9.8u b=0               $ Rz about 1.3 kOhm, LHP zer
 XCCA INP  MA cap_cmim w=36.5u l=36.5u               $ Cc about 2 pF
 XRZB OUTP MB VSS rppd w=2u l=9.8u b=0               $ matches XRZA
 XCCB INN  MB cap_cmim w=36.5u l=36.5u               $ matches XCCA
-
 .ends ramsense_stage2

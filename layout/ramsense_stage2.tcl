@@ -67,8 +67,8 @@ proc pin {net x y channel} {
 # Devices and rows
 # ---------------------------------------------------------------------------
 
-# device NAME TYPE W L NF DRAIN GATE SOURCE, with W one finger's width and
-# NF the fingers of one unit; the row patterns repeat the unit.
+# device NAME TYPE W L NF DRAIN GATE SOURCE: W is one finger's width and NF
+# the fingers of one unit, which the row patterns repeat.
 proc device {name type w l nf drain gate source} {
     set ::device($name) [list $type $w $l $nf $drain $gate $source]
     set ::tie($name) [expr {$type eq "p" ? "VDD" : "VSS"}]
@@ -105,8 +105,8 @@ proc unit_width {unit} {
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
 
-# Units right of the axis are wired as the mirror image of those left of it:
-# at gives the x of a point U um from the diffusion's outer edge.
+# Units right of the axis are wired as the mirror image of those left of it.
+# at gives the x of a point U um in from the diffusion's outer edge.
 proc at {u} {
     lassign $::mirror origin sense
     return [expr {$origin + $sense * $u}]
