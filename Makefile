@@ -57,7 +57,8 @@ test:
 
 signoff: layout
 	@echo "== signoff/pending"; cat signoff/pending
-	@set -e; for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config; \
-	done
+	  signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi

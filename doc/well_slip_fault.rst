@@ -16,11 +16,15 @@ body effect then holds the stage-1 core at about 0.06 uA in place of
 2. Failure
 ==========
 
-The first entry aims the slip at supply_current. A dead core can only lower
-the supply current, and the idle bench withholds its figure when a core is
-below half its design current. Sign-off then finds no value, which it
-counts as no catch. The entry stays in, and stands on the pending list as a
-listed miss.
+The first entry aims the slip at supply_current, a row that a dead core can
+only lower. In the first sign-off fault run the idle bench stopped on the
+core guard with an error message, which voids the run, and sign-off counts
+a void run as no catch, so the entry stood on the pending list as a listed
+miss. Since the changes of section 4 the idle run ends without an error and
+withholds its figure on the dead core, and sign-off counts the row that
+gets no value as failed, so the first entry is caught as well (CI run of
+the drawn core). The slip never moves the supply current above its limit,
+so that catch rests on the core guard alone.
 
 3. Rows tried
 =============
@@ -62,7 +66,8 @@ The loop margin improves, because the dead stage leaves a one-stage loop
 with its crossover near 0.27 MHz. The dc error of 1.13 % lies close to its
 limit, so a small change elsewhere could hide it. Start-up was chosen for
 the second entry, stage1_well_on_vdd_startup, because a dead core can never
-settle, so its figure stays at the run's length whatever else changes.
+settle, so its figure stays at the run's length whatever else changes. The
+CI run of the drawn core caught it at all four corners (31 us at each).
 
 4. Fix
 ======
