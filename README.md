@@ -33,67 +33,111 @@ IINN ---+--[        ]===[                ]-----+--- OUTP
         [ bias: IBIAS mirrors PB, NB, VCM1 / VOCM divider ]
 ```
 
-The blocks are hand-written SPICE subcircuits in cells/, one a file, each
-with an estimated wire-load file in cells/wires/.
+The blocks are hand-written SPICE subcircuits in cells/, one a file. The
+core (stage1, stage2, cmfb1, cmfb2) is drawn, and the bias and feedback
+blocks are schematics with an estimated wire-load file each in cells/wires/.
 
-| Block | Ports | Contents |
-|---|---|---|
-| ramsense_stage1 | VDD VSS INP INN OUTP OUTN PB NB CMC | followers 20 uA, core 40 uA, mirrors k1 = 1, Icm 10 uA |
-| ramsense_stage2 | VDD VSS INP INN OUTP OUTN PB NB CMC | followers 30 uA, core 60 uA, mirrors k2 = 3 with cascoded NMOS, Icm 80 uA, Rz 1.3 kohm, Cc 2 pF |
-| ramsense_cmfb1 | VDD VSS OUTP OUTN VCM1 NB CMC | 1.5 Mohm rhigh sense, 20 uA error pair |
-| ramsense_cmfb2 | VDD VSS OUTP OUTN VOCM NB CMC | 100 kohm rppd sense, 160 uA error pair |
-| ramsense_bias | VDD VSS IBIAS PB NB VCM1 VOCM | IBIAS mirrors, 3 pF bypasses, 328 kohm divider |
-| ramsense_feedback | IINP IINN OUTP OUTN VSS | Rf 10 kohm rppd, Cf 1.5 pF cap_cmim |
-| ramsense_amp | VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM | stage1, cmfb1, stage2, cmfb2 |
-| ramsense | VDD VSS IINP IINN OUTP OUTN IBIAS | amp, feedback, bias |
+| Block | Ports | Contents | View |
+|---|---|---|---|
+| ramsense_stage1 | VDD VSS INP INN OUTP OUTN PB NB CMC | followers 20 uA, core 40 uA, mirrors k1 = 1, Icm 10 uA | drawn, 4,356 um² |
+| ramsense_stage2 | VDD VSS INP INN OUTP OUTN PB NB CMC | followers 30 uA, core 60 uA, mirrors k2 = 3 with cascoded NMOS, Icm 80 uA, Rz 1.3 kohm, Cc 2 pF | drawn, 35,633 um² |
+| ramsense_cmfb1 | VDD VSS OUTP OUTN VCM1 NB CMC | 1.5 Mohm rhigh sense, 20 uA error pair | drawn, 3,587 um² |
+| ramsense_cmfb2 | VDD VSS OUTP OUTN VOCM NB CMC | 100 kohm rppd sense, 160 uA error pair | drawn, 7,667 um² |
+| ramsense_bias | VDD VSS IBIAS PB NB VCM1 VOCM | IBIAS mirrors, 3 pF bypasses, 328 kohm divider | schematic |
+| ramsense_feedback | IINP IINN OUTP OUTN VSS | Rf 10 kohm rppd, Cf 1.5 pF cap_cmim | schematic |
+| ramsense_amp | VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM | stage1, cmfb1, stage2, cmfb2 | level |
+| ramsense | VDD VSS IINP IINN OUTP OUTN IBIAS | amp, feedback, bias | level |
 
 The sign convention is V(OUTP) − V(OUTN) = +Rf × (I into IINP − I into IINN).
 
+### 1.1 Layout
+
+Each core block is drawn by one Magic Tcl script in layout/ from the kit's
+device generators, and `make layout` builds it into build/layout/BLOCK/
+(never committed). The matched pairs (followers M1 and M2, cores M3 and M4,
+both CMFB error pairs) are common-centroid ABBA rows of unit devices with
+dummies at the row ends, and the mirrors are interdigitated with their
+copies. The A half of each block is the mirror image of the B half about the
+vertical axis. Every PMOS that the schematic puts in its own n-well (M1 and
+M4 of both stages) has one well a unit, tied to its own source. Every port is
+labelled on metal in the top cell, and the mirror-diode gate nets TA, TB, BA
+and BB of both stages carry labels too, because the testbenches read the
+core currents there. The layout notes doc/stage1_layout.rst,
+doc/stage2_layout.rst and doc/cmfb_layout.rst give the rows, the routing and
+the failures met while drawing. The pictures below were rendered from the
+built GDS by layout/picture.tcl (`make pictures`).
+
+| stage1 | stage2 | cmfb1 | cmfb2 |
+|---|---|---|---|
+| ![stage1](doc/pictures/ramsense_stage1.png) | ![stage2](doc/pictures/ramsense_stage2.png) | ![cmfb1](doc/pictures/ramsense_cmfb1.png) | ![cmfb2](doc/pictures/ramsense_cmfb2.png) |
+
 ## 2. Results
 
-Every figure below comes from the schematic (transistors with estimated wire
-loads). The figures at tt were printed by
-`signoff sim signoff/ramsense.toml BENCH --corner tt`, one bench at a time,
-and the worst corners and the mismatch figures (worst of the fixed-seed
-samples) come from `signoff run signoff/ramsense.toml` in CI, which writes
-build/signoff/ramsense/spec/values.csv. Every row but model_bandwidth is met
-at every corner it names and over all its samples.
+The table below gives each row's figure on the schematic and with the core
+extracted. The schematic column comes from `signoff run
+signoff/ramsense.toml` before the core was drawn (every block a schematic
+with its estimated wire loads). The extracted column comes from the same run
+in CI (`.ci/run` on a clean clone) with stage1, stage2, cmfb1 and cmfb2
+simulated from their extracted netlists (capacitance only) and the bias and
+feedback blocks as schematics. Its worst figure is taken over the four locked
+corners, or over the fixed-seed samples at tt, and its tt figure comes from
+the same run. Every row but model_bandwidth is met at every corner and over every
+sample in both runs. Sign-off's own table (build/signoff/ramsense/spec/)
+labels the mixed netlist "schematic", because the bias and feedback blocks
+have no layout.
 
-| Row | Limit | Figure at tt | Worst corner | Bench | View |
+| Row | Limit | Schematic, worst | Extracted core, tt | Extracted core, worst | Bench |
 |---|---|---|---|---|---|
-| function_typical | ≤ 1 % | 0.028 % | tt only | tran | schematic |
-| transimpedance | ≤ 1 % | 0.028 % | 0.040 % (ss_hot) | dc | schematic |
-| bandwidth | ≥ 5 MHz | 12.36 MHz | 10.05 MHz (ss_hot) | ac | schematic |
-| supply_tone, 100 MHz | ≤ 5 mV | 0.0039 mV | 0.0071 mV (ss_cold) | supply_tone | schematic |
-| supply_tone, 433 MHz | ≤ 5 mV | 0.00012 mV | 0.00023 mV (ss_hot) | supply_tone | schematic |
-| supply_tone_mismatch, 100 MHz, 10 samples | ≤ 5 mV | 0.0050 mV | tt only | supply_tone | schematic |
-| supply_tone_mismatch, 433 MHz, 10 samples | ≤ 5 mV | 0.0010 mV | tt only | supply_tone | schematic |
-| input_tone | ≤ 10 mV | 9.3e-7 mV | 2.2e-6 mV (ss_cold) | input_tone | schematic |
-| input_tone_mismatch, 10 samples | ≤ 10 mV | 9.8e-6 mV | tt only | input_tone | schematic |
-| supply_ripple, 30 samples | ≤ −40 dB | −64.4 dB | tt only | psrr | schematic |
-| offset, 30 samples | ≤ 12 mV | 7.39 mV | tt only | offset | schematic |
-| supply_current | ≤ 1.6 mA | 1.23 mA | tt only | idle | schematic |
-| stability_differential | ≥ 45° | 71.2° | 68.0° (ss_hot) | loops | schematic |
-| stability_cmfb1 | ≥ 45° | 98.0° | 96.5° (ff_cold) | loops | schematic |
-| stability_cmfb2 | ≥ 45° | 76.3° | 73.2° (ff_cold) | loops | schematic |
-| startup | ≤ 10 us | 2.73 us | 4.10 us (ss_cold) | startup | schematic |
-| slew_symmetry (stretch) | ≤ 10 % | 4.9 % | 5.7 % (ff_cold) | slew | schematic |
-| noise (stretch) | ≤ 4 pA/√Hz | 2.97 pA/√Hz | 3.45 pA/√Hz (ss_hot) | noise | schematic |
-| model_bandwidth | ≤ 10 % | not built | not built | model | — |
+| function_typical | ≤ 1 % | 0.028 % (tt only) | 0.028 % | tt only | tran |
+| function | ≤ 1 % | 0.040 % (ss_hot) | 0.028 % | 0.040 % (ss_hot) | tran |
+| transimpedance | ≤ 1 % | 0.040 % (ss_hot) | 0.028 % | 0.040 % (ss_hot) | dc |
+| bandwidth | ≥ 5 MHz | 10.05 MHz (ss_hot) | 12.54 MHz | 10.16 MHz (ss_cold) | ac |
+| supply_tone, 100 MHz | ≤ 5 mV | 0.0071 mV (ss_cold) | 0.025 mV | 0.029 mV (ss_cold) | supply_tone |
+| supply_tone, 433 MHz | ≤ 5 mV | 0.00023 mV (ss_hot) | 0.093 mV | 0.099 mV (ss_cold) | supply_tone |
+| supply_tone_mismatch, 10 samples | ≤ 5 mV | 0.0050 mV | — | 0.095 mV (433 MHz) | supply_tone |
+| input_tone | ≤ 10 mV | 2.2e-6 mV (ss_cold) | 2.0e-5 mV | 4.7e-5 mV (ss_hot) | input_tone |
+| input_tone_mismatch, 10 samples | ≤ 10 mV | 9.8e-6 mV | — | 3.0e-5 mV | input_tone |
+| supply_ripple, 30 samples | ≤ −40 dB | −64.4 dB | — | −71.0 dB | psrr |
+| offset, 30 samples | ≤ 12 mV | 7.39 mV | — | 6.79 mV | offset |
+| supply_current | ≤ 1.6 mA | 1.23 mA (tt only) | 1.23 mA | tt only | idle |
+| stability_differential | ≥ 45° | 68.0° (ss_hot) | 69.0° | 66.0° (ss_hot) | loops |
+| stability_cmfb1 | ≥ 45° | 96.5° (ff_cold) | 97.3° | 95.7° (ff_cold) | loops |
+| stability_cmfb2 | ≥ 45° | 73.2° (ff_cold) | 74.3° | 71.1° (ff_cold) | loops |
+| startup | ≤ 10 us | 4.10 us (ss_cold) | 2.76 us | 4.15 us (ss_cold) | startup |
+| slew_symmetry (stretch) | ≤ 10 % | 5.7 % (ff_cold) | 7.9 % | 7.9 % (tt) | slew |
+| noise (stretch) | ≤ 4 pA/√Hz | 3.45 pA/√Hz (ss_hot) | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | noise |
+| model_bandwidth | ≤ 10 % | not built | not built | not built | model |
 
-The idle bench reads core branch currents of 38.6 uA (stage 1) and 54.6 uA
-(stage 2) at tt, against design values of 40 and 60 uA, and fails below half
-of them. The bandwidth row is specified on the extracted core. Until the core
-is drawn it holds the schematic.
+At the worst corner the supply-tone shift grows about fourfold at 100 MHz
+and about 400-fold at 433 MHz once the core wiring is extracted, and stays
+more than 50 times under its limit. The cause was not analysed in a run of
+its own. The extracted A and B nets of a block differ by up to 12 % in
+capacitance (stage-2 layout note), which turns rectified common-mode
+interference into a differential shift, and is the likely one. The idle bench reads core branch currents of 38.6 uA
+(stage 1) and 54.6 uA (stage 2) at tt on the extracted core, against design
+values of 40 and 60 uA.
+
+Each drawn block also passes its own configuration, signoff/ramsense_BLOCK.toml
+(kind analog): zero DRC errors in the kit's deck, an LVS match, and the
+function row on the tran bench at the four corners with that block extracted
+and the others as schematics. The own rule script layout/rules.tcl measures
+LU.b and the wide-metal spacing on every drawn block in `make check`. The
+worst tie distances are 0.21 um (stage1), 11.8 um (stage2), 10.0 um (cmfb1)
+and 11.7 um (cmfb2) against 20 um, and no space beside a wide line is below
+its limit.
 
 ## 3. Use
 
-Both commands run from the project's root.
+Every command runs from the project's root.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the tran bench at tt through `signoff sim` and prints its figures |
-| `make check` | runs the project's own tests (tests/run.tcl), then `signoff run` on every configuration in signoff/ |
+| `make layout` | builds the GDS of every drawn block into build/layout/ |
+| `make check` | runs the project's own tests (tests/run.tcl), the rule script on every drawn block, then `signoff run` on every configuration in signoff/ |
+| `make pictures` | renders doc/pictures/BLOCK.png from each built GDS |
+| `make crossings` | runs the dc, ac, idle, loops, offset and startup benches at 18 crossings of process, passives, supply and temperature, outside CI, into doc/records/crossings.csv |
+| `make budgets` | runs the budget and loops benches on the schematic at the four locked corners into doc/records/budgets.csv, and writes the phase-budget and headroom tables to doc/records/budgets.rst |
 
 CI calls `.ci/run`, which installs the Debian packages it uses and then runs
 `make check`.
@@ -102,11 +146,12 @@ CI calls `.ci/run`, which installs the Debian packages it uses and then runs
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: corners, mismatch samples, planted faults and the limits of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
+| signoff | the project's sign-off: corners, mismatch samples, planted faults, DRC, LVS, extraction and the limits of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 with the kit's OSDI models | every bench and test case |
-| IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) | sg13_hv MOS, rppd, rhigh, cap_cmim, models |
-| tclsh 8.6 | the test runner |
-| GNU make, patch | the two commands, and the planted fault |
+| Magic 8.3 with the kit's device generators | the layout scripts and the rule-script test cases |
+| IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) | sg13_hv MOS, rppd, rhigh, cap_cmim, models, Magic technology |
+| tclsh 8.6 with tcllib | the test runner, the rule script, the pictures, the crossings and budget records |
+| GNU make, patch | the commands, and the planted faults |
 
 ## 5. Verification
 
@@ -121,29 +166,53 @@ measurement code shared by benches and tests is in benches/measure/.
 | dc | zt_err_pct | worst of the slope error between ±50 uA and every point up to ±100 uA, against the mean of both Rf measured in the run |
 | tran | vod_err_pct | power-up at +100 uA, step to −100 uA, worst plateau error |
 | ac | bw_mhz | −3 dB frequency of Vod / Idiff relative to 10 kHz |
-| idle | idd_ma | mean supply current over the last 1 us after power-up, zero input; fails if a core branch is below half its design current |
-| offset | vos_mv | abs(Vod) after power-up, zero input; also fails on a dead core, an output common mode more than 50 mV off 0.55·VDD, or a stage-2 pull-down below 5 uA |
+| idle | idd_ma | mean supply current over the last 1 us after power-up, zero input; withheld if a core branch is below half its design current |
+| offset | vos_mv | abs(Vod) after power-up, zero input; withheld on a dead core, an output common mode more than 50 mV off 0.55·VDD, or a stage-2 pull-down below 5 uA |
 | psrr | ripple_db | Vod over the die supply at 1 MHz |
 | supply_tone | shift_mv | tone calibrated to 200 mVpp at the die node, averaged Vod with the tone minus without, at 50 uA |
 | input_tone | shift_mv | 20 uApp common-mode input tone at 100 MHz, otherwise as supply_tone |
-| loops | pm_dm_deg, pm_cm1_deg, pm_cm2_deg | Tian double injection, both feedback paths broken in antiphase, and each CMC wire |
-| startup | settle_us | zero input, 10 us supply ramp, time to absolute targets |
+| loops | pm_dm_deg, pm_cm1_deg, pm_cm2_deg | Tian double injection, both feedback paths broken in antiphase, and each CMC wire; the crossovers are printed as fc_dm_mhz, fc_cm1_mhz and fc_cm2_mhz |
+| startup | settle_us | zero input, 10 us supply ramp, time to absolute targets; the run's length after 90 % supply where the amplifier never settles |
 | slew | asym_pct | ±100 uA steps, 20 to 80 % slew rates on each output |
 | noise | in_pa | .noise, output noise at 1 MHz over abs(Zt) |
+| budget | headroom and loop quantities | outside CI, on the schematic (make budgets) |
+
+The core branch currents are read by bench-side replicas, one finger of each
+stage's mirror diode with its gate on the diode's gate net (TA, TB) and its
+drain held at the same voltage, and the stage-2 pull-downs likewise on the
+CMFB2 control line (benches/measure/core_replica.sp). Net names survive the
+extraction and the split into unit devices, where device names do not, and
+a net that the netlist lacks is held at the supply, so its replica reads a
+dead core.
 
 tests/run.tcl runs every deck in tests/cases against known answers on toy
-circuits, including known two-pole loops of two margins in both orders, and
-inputs that must fail. Two planted circuit faults are in tests/faults. The
-first draws Cf ten times too large, and the sign-off fault run must see the
-bandwidth row fail. The second ties the stage-1 core PMOS wells to VDD. It
-stops the idle run through the core-current guard, which sign-off does not
-count as a catch, so it stands on the pending list as a listed miss. The
-design review record is doc/design_review.rst, and each design failure met
-has a note in doc/.
+circuits, including known two-pole loops of two margins in both orders, the
+replicas on mirror diodes at known currents, and inputs that must fail. The
+layout cases in tests/cases (rules_*.tcl) are Magic scripts that draw a
+layout at test time for layout/rules.tcl: one that meets every rule at its
+edge, and for each rule a violation just past its limit.
+
+The planted faults are in tests/faults, each listed in a sign-off
+configuration. feedback_cap_tenfold draws Cf ten times too large, and the
+bandwidth row must fail. stage1_well_on_vdd ties the stage-1 core PMOS wells
+to VDD in the layout script and the schematic alike, built by `make layout`.
+It is aimed at supply_current, which the idle bench leaves without a figure
+on the dead core, and, in a second entry, at startup, which reports 31 us.
+The layout fault stage1_source_crossing crosses the two source wires of the
+stage-1 NMOS core in the layout script alone, and the LVS of
+signoff/ramsense_stage1.toml must fail. doc/well_slip_fault.rst records the
+rows tried with the well slip. The design review record is
+doc/design_review.rst, and each design failure met has a note in doc/.
+
+Before the corners were counted as closed, `make crossings` ran the short
+benches at 18 crossings, and every row was met at each
+(doc/records/crossings.csv, section 4 of doc/design_notes.rst), so no
+crossing was added as a corner. The phase budget term by term and the
+headroom of every current source and signal-path device at the worst
+corners are in section 3 of doc/design_notes.rst.
 
 ## 6. Pending
 
 The list signoff/pending holds what is not built or not met, and CI prints
 it. Open now: the Verilog-A model with its model_bandwidth row and its
-planted fault, the layout of stage1, stage2, cmfb1 and cmfb2 with its
-planted fault, and the listed miss of the well-slip fault.
+planted circuit fault.
