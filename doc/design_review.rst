@@ -122,4 +122,29 @@ signoff/ramsense.toml.
        A crossing that fails becomes a corner of signoff/ramsense.toml.
      - make crossings and its record doc/records/crossings.csv. Every row
        was met at all 18 crossings on the schematic, so no corner was added.
+   * - L1
+     - Magic writes rppd and rhigh without the EXTBlock marker, and rhigh
+       without nSD, so LVS of a drawn block finds no resistor and reads the
+       sense and Miller nets as shorted to the substrate.
+     - major
+     - layout/markers.tcl copies each resistor's pSD onto both layers after
+       the GDS is written (cmfb1, cmfb2), and stage 2 writes EXTBlock over
+       Rz as a Magic mask hint.
+     - DRC and LVS of signoff/ramsense_cmfb1.toml, ramsense_cmfb2.toml and
+       ramsense_stage2.toml.
+   * - L2
+     - The kit's Magic generator for a bent rppd or rhigh leaves a 0.13 um
+       poly gap before the last contact head, so that end of the sense
+       resistor is open.
+     - major
+     - The CMFB scripts paint the missing poly into the generated cell.
+     - DRC (Rhi.a, Rhi.f) and LVS of the CMFB configurations.
+   * - L3
+     - A bent sense resistor drawn at the schematic's l extracts 1.3 %
+       (rhigh) and 3.1 % (rppd) short, because the centre line is measured,
+       so the CMFB sense sits off its design value.
+     - minor
+     - Each stripe is drawn 0.59 um longer, and both blocks extract at
+       exactly the schematic's l.
+     - LVS size comparison (within 1 %) of the CMFB configurations.
 
