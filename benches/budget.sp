@@ -59,12 +59,14 @@ foreach side pos neg
   let headroom = abs(@n.xdut.xamp.xs2.xm15.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xs2.xm15.nsg13_hv_pmos[vdss])
   echo "hr_xs2_xm15_{$side} = $&headroom"
   foreach block xc1 xc2
-    foreach device xms xmr xmt
+    foreach device xms1 xms2 xmr1 xmr2 xmt
       let headroom = abs(@n.xdut.xamp.{$block}.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xdut.xamp.{$block}.{$device}.nsg13_hv_nmos[vdss])
       echo "hr_{$block}_{$device}_{$side} = $&headroom"
     end
-    let headroom = abs(@n.xdut.xamp.{$block}.xpm.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.{$block}.xpm.nsg13_hv_pmos[vdss])
-    echo "hr_{$block}_xpm_{$side} = $&headroom"
+    foreach device xpm1 xpm2
+      let headroom = abs(@n.xdut.xamp.{$block}.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.{$block}.{$device}.nsg13_hv_pmos[vdss])
+      echo "hr_{$block}_{$device}_{$side} = $&headroom"
+    end
   end
   let side_index = side_index + 1
 end
