@@ -12,7 +12,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 
 .SECONDEXPANSION:
 
-.PHONY: sim check test rules signoff layout pictures crossings budgets
+.PHONY: sim check test rules signoff layout pictures crossings budgets model
 
 # main function at typical
 sim:
@@ -27,6 +27,15 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
+
+# behavioural model
+# The model bench builds its own copy in each run folder, so that no run
+# reads another's.
+model: build/model/ramsense.osdi
+
+build/model/ramsense.osdi: model/ramsense.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # pictures of the drawn blocks for the documents
 pictures: $(foreach block,$(BLOCKS),doc/pictures/$(block).png)
@@ -46,7 +55,7 @@ budgets:
 	tclsh crossings/budget.tcl doc/records/budgets.csv doc/records/budgets.rst
 
 # own tests, own rule measures, then every sign-off configuration
-check: test rules signoff
+check: test rules model signoff
 
 # LU.b and wide-metal spacing on every drawn block
 rules: layout

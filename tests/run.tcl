@@ -12,7 +12,8 @@
 #   * expect: fail                     the run must stop with an error, or
 #                                      print no figure at all
 # or tests/cases/NAME.tcl, a Magic script that draws a layout for the rule
-# script (see run_layout_case).
+# script (see run_layout_case), or tests/cases/NAME.fit, a Tcl script of the
+# model fits with "# expect:" lines of the same form (see run_fit_case).
 # A case named in tests/known_misses.txt, with its reason, may fail without
 # failing the run. Once it passes it must leave the list.
 
@@ -85,7 +86,7 @@ proc read_expectations {path} {
     global number_pattern
     set expectations {}
     foreach line [split [fileutil::cat $path] "\n"] {
-        if {![regexp -nocase {^\s*\*\s*expect\s*:(.*)$} $line -> body]} {
+        if {![regexp -nocase {^\s*[*#]\s*expect\s*:(.*)$} $line -> body]} {
             continue
         }
         set words [regexp -all -inline {\S+} $body]
@@ -131,6 +132,70 @@ proc read_misses {path} {
         dict set misses [file rootname $name] $reason
     }
     return $misses
+}
+
+# ---------------------------------------------------------------------------
+# Judging a run
+# ---------------------------------------------------------------------------
+
+# Returns {} for a pass, or a list of reasons for a failure. runner is the
+# first word of the command, so that a watchdog stop can be named.
+proc judge {expectations output status runner} {
+    global number_pattern time_limit
+
+    # figures printed
+    set reasons {}
+    set figures [dict create]
+    set errors 0
+    foreach line $output {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            incr errors
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            continue
+        }
+        # Text that is no number is no value, which a fail line accepts.
+        if {![regexp $number_pattern $value]} {
+            foreach expectation $expectations {
+                if {[lindex $expectation 0] eq "value" && [lindex $expectation 1] eq $name} {
+                    lappend reasons "unparsed line: [string trim $line]"
+                    break
+                }
+            }
+            continue
+        }
+        dict lappend figures $name $value
+    }
+
+    # expectations
+    set needs_run 0
+    foreach expectation $expectations {
+        lassign $expectation kind name expected tolerance
+        if {$kind eq "value"} {
+            set needs_run 1
+            if {![dict exists $figures $name]} {
+                lappend reasons "$name: no value"
+                continue
+            }
+            foreach value [dict get $figures $name] {
+                if {abs($value - $expected) > $tolerance} {
+                    lappend reasons "$name = $value, expected $expected +- $tolerance"
+                }
+            }
+        } elseif {$name ne ""} {
+            if {[dict exists $figures $name]} {
+                lappend reasons "$name = [join [dict get $figures $name] {, }], expected no value"
+            }
+        } elseif {$status == 0 && $errors == 0 && [dict size $figures] > 0} {
+            lappend reasons "ran without an error and printed [join [dict keys $figures] {, }]"
+        }
+    }
+    if {$needs_run && $status == 124 && $runner eq "timeout"} {
+        lappend reasons "$runner stopped by the $time_limit s watchdog"
+    } elseif {$needs_run && $status != 0} {
+        lappend reasons "the case exited with status $status"
+    }
+    return $reasons
 }
 
 # ---------------------------------------------------------------------------
@@ -181,60 +246,38 @@ proc run_case {path work} {
         return [list "no log from ngspice"]
     }
     set output [split [fileutil::cat $log] "\n"]
+    return [judge $expectations $output $status [lindex $command 0]]
+}
 
-    # figures printed
-    set reasons {}
-    set figures [dict create]
-    set errors 0
-    foreach line $output {
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            incr errors
-        }
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
-            continue
-        }
-        # Text that is no number is no value, which a fail line accepts.
-        if {![regexp $number_pattern $value]} {
-            foreach expectation $expectations {
-                if {[lindex $expectation 0] eq "value" && [lindex $expectation 1] eq $name} {
-                    lappend reasons "unparsed line: [string trim $line]"
-                    break
-                }
-            }
-            continue
-        }
-        dict lappend figures $name $value
-    }
+# ---------------------------------------------------------------------------
+# One fit case
+# ---------------------------------------------------------------------------
 
-    # expectations
-    set needs_run 0
-    foreach expectation $expectations {
-        lassign $expectation kind name expected tolerance
-        if {$kind eq "value"} {
-            set needs_run 1
-            if {![dict exists $figures $name]} {
-                lappend reasons "$name: no value"
-                continue
-            }
-            foreach value [dict get $figures $name] {
-                if {abs($value - $expected) > $tolerance} {
-                    lappend reasons "$name = $value, expected $expected +- $tolerance"
-                }
-            }
-        } elseif {$name ne ""} {
-            if {[dict exists $figures $name]} {
-                lappend reasons "$name = [join [dict get $figures $name] {, }], expected no value"
-            }
-        } elseif {$status == 0 && $errors == 0 && [dict size $figures] > 0} {
-            lappend reasons "ran without an error and printed [join [dict keys $figures] {, }]"
-        }
+# A fit case is a Tcl script that runs the model fits on typed-in data and
+# prints figures, with expect lines as in a deck. It gets the project root
+# as its argument.
+proc run_fit_case {path work} {
+    global root time_limit
+
+    if {[catch {read_expectations $path} expectations]} {
+        return [list $expectations]
     }
-    if {$needs_run && $status == 124 && [lindex $command 0] eq "timeout"} {
-        lappend reasons "ngspice stopped by the $time_limit s watchdog"
-    } elseif {$needs_run && $status != 0} {
-        lappend reasons "ngspice exited with status $status"
+    file mkdir $work
+    set log [file join $work run.log]
+    set command [list tclsh $path $root]
+    if {[auto_execok timeout] ne ""} {
+        set command [list timeout $time_limit {*}$command]
     }
-    return $reasons
+    set here [pwd]
+    cd $work
+    set status 0
+    if {[catch {exec {*}$command >& $log} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    cd $here
+    set output [split [fileutil::cat $log] "\n"]
+    return [judge $expectations $output $status [lindex $command 0]]
 }
 
 # ---------------------------------------------------------------------------
@@ -337,7 +380,7 @@ if {[llength $patterns] == 0} {
 }
 
 set cases {}
-foreach path [lsort [glob -nocomplain -directory $case_dir *.sp *.tcl]] {
+foreach path [lsort [glob -nocomplain -directory $case_dir *.sp *.tcl *.fit]] {
     set name [file rootname [file tail $path]]
     foreach pattern $patterns {
         if {[string match $pattern $name]} {
@@ -364,6 +407,8 @@ if {[auto_execok ngspice] eq "" || [auto_execok magic] eq ""} {
         set name    [file rootname [file tail $path]]
         if {[file extension $path] eq ".tcl"} {
             set reasons [run_layout_case $path [file join $work $name]]
+        } elseif {[file extension $path] eq ".fit"} {
+            set reasons [run_fit_case $path [file join $work $name]]
         } else {
             set reasons [run_case $path [file join $work $name]]
         }

@@ -1,0 +1,111 @@
+# ---------------------------------------------------------------------------
+# deck.tcl    Bench decks for the model, composed and run
+# ---------------------------------------------------------------------------
+
+namespace eval deck {
+    variable root    {}
+    variable header  {}
+    variable netlist {}
+}
+
+proc deck::setup {project corner_header cells} {
+    variable root $project
+    variable header $corner_header
+    variable netlist $cells
+}
+
+# A failure ends the whole run with a non-zero exit.
+proc deck::fail {message} {
+    puts "model: $message"
+    exit 1
+}
+
+# Writes NAME.sp from a bench deck. A model deck swaps the fixture for the
+# model's, loads the model and reads the fitted parameters (by default both
+# from the current folder). Lines in tail go in ahead of .endc, lines in
+# head ahead of the deck's own, and -map is a string map on every line.
+proc deck::compose {name source args} {
+    variable root
+    variable header
+    variable netlist
+    set options [dict merge [list -model 0 -head {} -tail {} -map {} \
+        -params [file join [pwd] params.spice] -osdi [file join [pwd] ramsense.osdi]] $args]
+    set channel [open [file join $root $source]]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set out [list [lindex $lines 0] ".include $header"]
+    if {![dict get $options -model]} {
+        lappend out ".include $netlist"
+    }
+    lappend out {*}[dict get $options -head]
+    set swapped 0
+    set ended 0
+    set mapped 0
+    foreach line [lrange $lines 1 end] {
+        set before $line
+        set line [string map [dict get $options -map] $line]
+        if {$line ne $before} {
+            incr mapped
+        }
+        if {[dict get $options -model]
+                && [regexp {^\.include \$ROOT/benches/fixture\.sp\s*$} $line]} {
+            lappend out {.include $ROOT/model/fixture.sp} ".include [dict get $options -params]"
+            set swapped 1
+            continue
+        }
+        if {[regexp -nocase {^\.endc\s*$} $line]} {
+            lappend out {*}[dict get $options -tail]
+            set ended 1
+        }
+        lappend out $line
+        if {[dict get $options -model] && [regexp -nocase {^\.control\s*$} $line]} {
+            lappend out "pre_osdi [dict get $options -osdi]"
+        }
+    }
+    if {!$ended} {
+        deck::fail "$source has no .endc"
+    }
+    if {[llength [dict get $options -map]] > 0 && $mapped == 0} {
+        deck::fail "$source has nothing that [dict get $options -map] changes"
+    }
+    if {[dict get $options -model] && !$swapped} {
+        deck::fail "$source includes no fixture to swap"
+    }
+    set channel [open $name.sp w]
+    puts $channel [join $out "\n"]
+    close $channel
+}
+
+# Runs NAME.sp and returns the figures it printed. Any error line, a
+# non-zero exit or a missing figure fails the bench.
+proc deck::simulate {name figures} {
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message options]} {
+        deck::fail "$name: ngspice stopped: [lindex [split $message \n] 0]"
+    }
+    set channel [open $name.log]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            deck::fail "$name: $line"
+        }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> key value]
+                && [regexp $number $value]} {
+            dict set values $key $value
+        }
+    }
+    foreach figure $figures {
+        if {![dict exists $values $figure]} {
+            deck::fail "$name: no value for $figure"
+        }
+    }
+    return $values
+}
+
+proc deck::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
