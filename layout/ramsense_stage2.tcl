@@ -21,10 +21,10 @@ set rail_width    2.0
 set rows        {}
 set pins        {}
 set extblock    {}
+set commons     {VDD VSS PB NB CMC VNC}
 set trunk_pairs {
-    {VDD  VSS}  {PB NB}  {INP INN}  {OUTP OUTN}
-    {UP   UN}   {DP DN}  {SA  SB}   {TA   TB}
-    {BA   BB}   {YA YB}  {ZA  ZB}
+    {INP INN}  {OUTP OUTN}  {UP UN}  {DP DN}  {SA SB}
+    {TA  TB}   {BA   BB}    {YA YB}  {ZA ZB}
 }
 
 # ---------------------------------------------------------------------------
@@ -344,12 +344,30 @@ proc channel_nets {channel} {
     return $nets
 }
 
-# Paired nets take neighbouring tracks, in the order of the trunk pairs.
+# In a channel that holds pairs, every common net gets a track on both edges
+# and the pairs nest between them, A nets outwards and B nets back. A track
+# beside a rail on one half only turned supply interference into a
+# differential shift at the follower outputs.
 proc track_order {nets} {
-    set ranked [concat {*}$::trunk_pairs]
-    return [lsort -command [list apply {{ranked a b} {
-        expr {[lsearch $ranked $a] - [lsearch $ranked $b]}
-    }} $ranked] $nets]
+    set near {}
+    foreach net $::commons {
+        if {$net in $nets} {lappend near $net}
+    }
+    set left  {}
+    set right {}
+    foreach pair $::trunk_pairs {
+        lassign $pair a b
+        if {$a in $nets} {lappend left $a}
+        if {$b in $nets} {lappend right $b}
+    }
+    set order $near
+    if {[llength $left] + [llength $right] > 0} {
+        set order [concat $near $left [lreverse $right] [lreverse $near]]
+    }
+    foreach net $nets {
+        if {$net ni $order} {error "no track for $net"}
+    }
+    return $order
 }
 
 proc channel_height {count} {
@@ -359,11 +377,10 @@ proc channel_height {count} {
 set cursor     0.0
 set right_edge 0.0
 foreach row $rows {
-    set up_nets [channel_nets $row.up]
-    set up_height [channel_height [llength $up_nets]]
+    set channel_order($row.up) [track_order [channel_nets $row.up]]
+    set up_height [channel_height [llength $channel_order($row.up)]]
     set channel_base($row.up)  [expr {$cursor - $up_height + 0.6}]
     set channel_step($row.up)  $track_pitch
-    set channel_order($row.up) [track_order $up_nets]
 
     # units
     set tallest 0.0
@@ -401,11 +418,10 @@ foreach row $rows {
         }
     }
 
-    set dn_nets [channel_nets $row.dn]
+    set channel_order($row.dn) [track_order [channel_nets $row.dn]]
     set channel_base($row.dn)  [expr {$y - 3.5}]
     set channel_step($row.dn)  [expr {-$track_pitch}]
-    set channel_order($row.dn) [track_order $dn_nets]
-    set cursor [expr {$y - 3.5 - [channel_height [llength $dn_nets]]}]
+    set cursor [expr {$y - 3.5 - [channel_height [llength $channel_order($row.dn)]]}]
 }
 
 # Miller branches
@@ -425,9 +441,17 @@ set channel_order(miller.up) [track_order $miller_nets]
 # Tracks, stubs and trunks
 # ---------------------------------------------------------------------------
 
+# Stubs land on a net's first track, the one nearest the row.
 proc track_y {channel net} {
-    set index [lsearch -exact $::channel_order($channel) $net]
-    return [expr {$::channel_base($channel) + $index * $::channel_step($channel)}]
+    return [lindex [track_ys $channel $net] 0]
+}
+
+proc track_ys {channel net} {
+    set ys {}
+    foreach index [lsearch -all -exact $::channel_order($channel) $net] {
+        lappend ys [expr {$::channel_base($channel) + $index * $::channel_step($channel)}]
+    }
+    return $ys
 }
 
 set net_channels [dict create]
@@ -445,14 +469,30 @@ proc trunk_half {nets} {
     return [expr {"VDD" in $nets || "VSS" in $nets ? $::rail_width / 2.0 : 0.3}]
 }
 
+proc needs_trunk {net} {
+    if {![dict exists $::net_channels $net]} {return 0}
+    set channels [dict get $::net_channels $net]
+    if {[llength $channels] > 1} {return 1}
+    return [expr {[llength [track_ys [lindex $channels 0] $net]] > 1}]
+}
+
+# Common nets get a trunk on each side, inside the pair trunks, so that the
+# tracks of both halves cross the same rails on their way out.
 set trunk_x [dict create]
 set offset 2.0
+foreach net [lsearch -all -inline -not -exact $commons VNC] {
+    if {![needs_trunk $net]} continue
+    set offset [expr {$offset + [trunk_half $net]}]
+    dict set trunk_x $net [list [expr {-($right_edge + $offset)}] \
+        [expr {$right_edge + $offset}]]
+    set offset [expr {$offset + [trunk_half $net] + $trunk_space}]
+}
+
 foreach pair $trunk_pairs {
     set offset [expr {$offset + [trunk_half $pair]}]
     foreach net $pair sense {-1 1} {
-        if {[dict exists $net_channels $net] &&
-            [llength [dict get $net_channels $net]] > 1} {
-            dict set trunk_x $net [expr {$sense * ($right_edge + $offset)}]
+        if {[needs_trunk $net]} {
+            dict set trunk_x $net [list [expr {$sense * ($right_edge + $offset)}]]
         }
     }
     set offset [expr {$offset + [trunk_half $pair] + $trunk_space}]
@@ -460,8 +500,8 @@ foreach pair $trunk_pairs {
 
 # The cascode gate line has no partner, so its trunk runs on the axis and
 # couples to both halves alike.
-if {[llength [dict get $net_channels VNC]] > 1} {
-    dict set trunk_x VNC 0.0
+if {[needs_trunk VNC]} {
+    dict set trunk_x VNC [list 0.0]
 }
 
 # stubs
@@ -476,8 +516,14 @@ foreach entry $pins {
 # tracks
 dict for {key xs} $track_x {
     lassign [split $key ,] channel net
-    if {[dict exists $trunk_x $net]} {lappend xs [dict get $trunk_x $net]}
-    set span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    if {[dict exists $trunk_x $net]} {lappend xs {*}[dict get $trunk_x $net]}
+    set low  [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    if {$net in $commons && [llength [track_ys $channel $net]] > 1} {
+        set high [expr {max($high, -$low)}]
+        set low  [expr {-$high}]
+    }
+    set span($key) [list $low $high]
 }
 
 # The two tracks of a pair in one channel are stretched to mirror images of
@@ -499,25 +545,29 @@ foreach pair $trunk_pairs {
 foreach key [array names span] {
     lassign [split $key ,] channel net
     lassign $span($key) low high
-    set y [track_y $channel $net]
     set half [expr {$track_width / 2.0}]
-    rect metal3 [expr {$low - 0.2}] [expr {$y - $half}] \
-        [expr {$high + 0.2}] [expr {$y + $half}]
+    foreach y [track_ys $channel $net] {
+        rect metal3 [expr {$low - 0.2}] [expr {$y - $half}] \
+            [expr {$high + 0.2}] [expr {$y + $half}]
+    }
 }
 
 # trunks
-dict for {net x} $trunk_x {
+dict for {net xs} $trunk_x {
     set ys {}
     foreach channel [dict get $net_channels $net] {
-        set y [track_y $channel $net]
-        lappend ys $y
-        via via3 $x $y
+        lappend ys {*}[track_ys $channel $net]
     }
     set half [trunk_half $net]
     set bottom [tcl::mathfunc::min {*}$ys]
     set top    [tcl::mathfunc::max {*}$ys]
-    rect metal4 [expr {$x - $half}] [expr {$bottom - 0.3}] \
-        [expr {$x + $half}] [expr {$top + 0.3}]
+    foreach x $xs {
+        foreach y $ys {
+            via via3 $x $y
+        }
+        rect metal4 [expr {$x - $half}] [expr {$bottom - 0.3}] \
+            [expr {$x + $half}] [expr {$top + 0.3}]
+    }
     set trunk_middle($net) [expr {($bottom + $top) / 2.0}]
 }
 
@@ -528,7 +578,7 @@ dict for {net x} $trunk_x {
 # A net with a trunk is labelled on its middle, any other on its first track.
 proc net_label {net} {
     if {[dict exists $::trunk_x $net]} {
-        set x [dict get $::trunk_x $net]
+        set x [lindex [dict get $::trunk_x $net] 0]
         set y $::trunk_middle($net)
         set layer metal4
     } else {
