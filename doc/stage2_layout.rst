@@ -247,7 +247,7 @@ second set of common trunks.
 The supply-tone shift of the amplifier was simulated with the four core
 blocks extracted and the bias and feedback blocks as schematics (`signoff
 sim signoff/ramsense.toml supply_tone --corner CORNER`, with `--samples 0`
-at ss_cold). The figures before the change come from the same command run
+at every corner but tt). The figures before the change come from the same command run
 on the previous stage-2 layout. They are listed below.
 
 .. list-table::
@@ -262,18 +262,34 @@ on the previous stage-2 layout. They are listed below.
    * - tt, 433 MHz
      - 0.093
      - 0.090
+   * - ss_hot, 100 MHz
+     - 0.0022
+     - 0.0079
+   * - ss_hot, 433 MHz
+     - 0.092
+     - 0.090
    * - ss_cold, 100 MHz
      - 0.029
      - 0.0072
    * - ss_cold, 433 MHz
      - 0.099
      - 0.095
+   * - ff_cold, 100 MHz
+     - 0.0068
+     - 0.0047
+   * - ff_cold, 433 MHz
+     - 0.090
+     - 0.086
    * - 10 samples at tt, worst
      - 0.095
      - 0.092
 
 The 433 MHz figure is set by stage 1 and does not depend on this block
-(section 4.4). The slew asymmetry at tt (`signoff sim signoff/ramsense.toml
+(section 4.4). At ss_hot the 100 MHz figure rose, because the previous
+imbalance of stage 2 had cancelled a shift of the opposite sign from stage
+1. With stage 2 the only drawn block, the 100 MHz shift at ss_hot is
+0.0037 mV against 0.0039 mV on the schematic, where the previous layout
+gave 0.0087 mV. Stage 1 drawn alone gives 0.0070 mV. The slew asymmetry at tt (`signoff sim signoff/ramsense.toml
 slew --corner tt`) rose from 7.90 % to 8.07 % against 10 %, with the added
 wiring capacitance.
 
