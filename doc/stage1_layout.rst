@@ -101,3 +101,35 @@ of the finger, and the gate strip sits right at the finger end.
 
 Every unit is drawn with viasrc and viadrn at 90 %, which shortens the via
 columns and clears the rule for every finger width used here, down to 3 um.
+
+5. Follower tracks beside the rails
+===================================
+
+5.1 Failure
+-----------
+
+With stage 1 drawn, the supply-tone shift at 433 MHz and tt grew from
+0.000023 mV with every block a schematic to 0.092 mV with stage 1 alone
+extracted (`signoff sim` of the supply_tone bench on a copy of the main
+configuration that carried the stage-1 layout key alone).
+
+5.2 Cause
+---------
+
+In the follower rows the Metal3 tracks ran {UP VSS VDD UN} (M1) and
+{DP VDD VSS DN} (M2). UP lay beside VSS and UN beside VDD, and DP beside
+VDD and DN beside VSS, so the follower outputs of the two halves coupled
+to opposite rails. In a copy of the extracted netlist with every capacitance
+of UP and UN, and of DP and DN, replaced by the mean of the pair, the shift
+at 433 MHz fell to 0.00023 mV.
+
+5.3 Fix
+-------
+
+The rows now run {VDD UP VSS UN VDD} and {VSS DP VDD DN VSS}, so each
+follower track lies between the same two rails as its partner. A net may
+now have two tracks in a row, joined by the same Metal4 column. The block's
+area is unchanged at 4,356 um², its own configuration gives SIGNOFF PASS,
+and layout/rules.tcl passes on it. With stage 1 alone extracted the shift
+at 433 MHz is 0.0023 mV. The stage-2 layout note gives the same kind of
+fault in stage 2 and the figures of the whole amplifier.

@@ -124,6 +124,17 @@ proc track_y {name net} {
     return [expr {[dict get $rows $name y] + $offset}]
 }
 
+proc track_ys {name net} {
+    global rows track_pitch
+    set nets [dict get $rows $name nets]
+    set ys {}
+    foreach index [lsearch -all -exact $nets $net] {
+        set offset [expr {($index - ([llength $nets] - 1) / 2.0) * $track_pitch}]
+        lappend ys [expr {[dict get $rows $name y] + $offset}]
+    }
+    return $ys
+}
+
 proc gate_y {name net} {
     global rows gate_pitch
     set level 0
@@ -214,10 +225,11 @@ proc column {net x {below 0.3} {above 0.3}} {
     set taps {}
     dict for {name spec} $rows {
         if {[dict exists $extent "$name track $net"]} {
-            set y [track_y $name $net]
-            cut via3 $x $y
+            foreach y [track_ys $name $net] {
+                cut via3 $x $y
+                lappend taps $y
+            }
             widen "$name track $net" $x $x
-            lappend taps $y
         }
         if {[dict exists $extent "$name gate $net"]} {
             set y [gate_y $name $net]
@@ -241,8 +253,9 @@ proc draw_tracks {} {
         lassign $key name type net
         lassign $span low high
         if {$type eq "track"} {
-            set y [track_y $name $net]
-            rect m3 [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
+            foreach y [track_ys $name $net] {
+                rect m3 [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
+            }
         } else {
             set y [gate_y $name $net]
             rect m2 [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
@@ -276,10 +289,10 @@ set half_width 0
 #   name kind  w    l    wells  source and drain tracks          gate tracks
 row N8   nmos 13.5 1    shared {BA OUTN VSS OUTP BB}             {{BA BB}}
 row N6   nmos 5    2    shared {DP OUTP VSS OUTN DN}             {NB CMC}
-row N2   nmos 4    1    shared {DP VDD VSS DN}                   {INP INN}
+row N2   nmos 4    1    shared {VSS DP VDD DN VSS}               {INP INN}
 row N3   nmos 3    0.5  shared {TA SA VSS SB TB}                 {UP UN}
 row P4   pmos 8    0.5  own    {BB SB VDD SA BA}                 {DP DN}
-row P1   pmos 6.5  1    own    {UP VSS VDD UN}                   {INP INN}
+row P1   pmos 6.5  1    own    {VDD UP VSS UN VDD}               {INP INN}
 row P7   pmos 13   1    shared {TA OUTP VDD OUTN TB}             {{TA TB}}
 row P5   pmos 15   2    shared {UP OUTP VDD OUTN UN}             {PB}
 
