@@ -12,7 +12,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 
 .SECONDEXPANSION:
 
-.PHONY: sim check test rules signoff layout pictures crossings budgets model
+.PHONY: sim check test rules signoff layout pictures crossings budgets model records characteristics plots
 
 # main function at typical
 sim:
@@ -53,6 +53,22 @@ budgets:
 	tclsh crossings/run.tcl doc/records/budgets.csv -benches "budget loops" \
 	  -corners "tt ss_cold ss_hot ff_cold" -schematic
 	tclsh crossings/budget.tcl doc/records/budgets.csv doc/records/budgets.rst
+
+# long model records with transistor spot checks, outside CI
+# They fit the model at every corner with the model bench first.
+records: layout
+	tclsh model/records.tcl
+
+# datasheet tables from a whole sign-off run of the main configuration, and
+# the datasheet curves from the records (gnuplot, Debian package gnuplot-nox)
+VALUES ?= build/signoff/ramsense/spec/values.csv
+RUN    ?= signoff run signoff/ramsense.toml at commit $(shell git rev-parse --short HEAD)
+
+characteristics:
+	tclsh doc/characteristics.tcl $(VALUES) "$(RUN)"
+
+plots:
+	gnuplot doc/plots.gp
 
 # own tests, own rule measures, then every sign-off configuration
 check: test rules model signoff

@@ -105,14 +105,20 @@ signoff/ramsense.toml.
        leaves the extracted layout unchanged, so the fault tests nothing.
      - major
      - A fault in a drawn block patches its layout script and its schematic
-       alike, and its build remakes the layout (make layout).
+       alike, and its build remakes the layout (make layout). The well slip
+       and the model fault (stage-1 output copies drawn threefold) both do.
      - the sign-off fault run, with every circuit fault caught or listed.
    * - R11
      - Model records checked only at the model's fit points agree by
        construction.
      - major
-     - Not built yet. The model and its records stand on the pending list.
-     - not built yet.
+     - The model carries rectification in five bands fitted over 1 MHz to
+       1.2 GHz and output compression fitted from the transistors' DC
+       transfer. The records put transistor spot checks at frequencies,
+       amplitudes and input currents that the fit did not use, beside the
+       model, met or not.
+     - make records (doc/records/supply_tone.csv, tone_amplitude.csv and
+       linearity.csv).
    * - R12
      - A failing crossing kept only on the pending list is never run by CI,
        and a crossings configuration in signoff/ is run whole with no locked

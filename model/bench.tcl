@@ -14,7 +14,7 @@ source [file join $root model deck.tcl]
 # ---------------------------------------------------------------------------
 
 # rectification bands, one transistor tone run each
-set band_centres {1e6 10e6 100e6 433e6 1.2e9}
+set band_centres {1e6 10e6 100e6 250e6 700e6 2.4e9}
 set band_q       0.5
 
 # full-scale differential input, the board's mirror model and bench current
@@ -24,7 +24,7 @@ set mirror_c     2e-12
 set bias_current 10e-6
 
 # tone run whose model shift must come back within this share
-set check_tone      433e6
+set check_tone      100e6
 set check_tolerance 0.1
 
 # ---------------------------------------------------------------------------

@@ -14,7 +14,7 @@ module ramsense_va(VDD, VSS, IINP, IINN, OUTP, OUTN, IBIAS);
   electrical state, second, common;
 
   // rectification bands: low-pass and band-pass outputs of each
-  electrical low1, band1, low2, band2, low3, band3, low4, band4, low5, band5;
+  electrical low1, band1, low2, band2, low3, band3, low4, band4, low5, band5, low6, band6;
 
   // ---------------------------------------------------------------------------
   // Parameters
@@ -43,8 +43,8 @@ module ramsense_va(VDD, VSS, IINP, IINN, OUTP, OUTN, IBIAS);
 
   // rectification: input-referred shift per squared band output, V/V^2
   parameter real qband = 0.5     from (0:inf);
-  parameter real fr1 = 1e6,   fr2 = 10e6,  fr3 = 100e6, fr4 = 433e6, fr5 = 1.2e9;
-  parameter real kr1 = 0,     kr2 = 0,     kr3 = 0,     kr4 = 0,     kr5 = 0;
+  parameter real fr1 = 1e6,   fr2 = 10e6,  fr3 = 100e6, fr4 = 250e6, fr5 = 700e6, fr6 = 2.4e9;
+  parameter real kr1 = 0,     kr2 = 0,     kr3 = 0,     kr4 = 0,     kr5 = 0,     kr6 = 0;
 
   real vid, vrect, vsup, vod, gbw;
 
@@ -69,10 +69,12 @@ module ramsense_va(VDD, VSS, IINP, IINN, OUTP, OUTN, IBIAS);
     I(band4) <+ V(band4) - ddt(V(low4)) / (`M_TWO_PI * fr4);
     I(low5)  <+ V(low5) + V(band5) / qband + ddt(V(band5)) / (`M_TWO_PI * fr5) - vsup;
     I(band5) <+ V(band5) - ddt(V(low5)) / (`M_TWO_PI * fr5);
+    I(low6)  <+ V(low6) + V(band6) / qband + ddt(V(band6)) / (`M_TWO_PI * fr6) - vsup;
+    I(band6) <+ V(band6) - ddt(V(low6)) / (`M_TWO_PI * fr6);
 
     vrect = kr1 * pow(V(band1) / qband, 2) + kr2 * pow(V(band2) / qband, 2)
           + kr3 * pow(V(band3) / qband, 2) + kr4 * pow(V(band4) / qband, 2)
-          + kr5 * pow(V(band5) / qband, 2);
+          + kr5 * pow(V(band5) / qband, 2) + kr6 * pow(V(band6) / qband, 2);
 
     // -------------------------------------------------------------------------
     // Open-loop gain

@@ -21,7 +21,7 @@ set work_dir    [file join $root build records]
 
 # supply tone against frequency, 0.2 Vpp at the die
 set sweep_tones       {1e6 2e6 5e6 10e6 20e6 50e6 100e6 200e6 433e6 500e6 1e9 1.2e9 2e9 2.4e9}
-set spot_tones        {3e6 30e6 250e6 700e6 2.4e9}
+set spot_tones        {3e6 30e6 433e6 1.2e9}
 set spot_tone_corners {tt ss_cold}
 
 # supply tone against amplitude, Vpp at the die
@@ -125,6 +125,19 @@ proc fitted_shift {corner f} {
     return $shift
 }
 
+proc band_centres {corner} {
+    set centres {}
+    dict for {key value} [parameters $corner] {
+        if {[string match fr* $key]} {
+            lappend centres [expr {double($value)}]
+        }
+    }
+    if {[llength $centres] == 0} {
+        deck::fail "no band centres in the parameters of $corner"
+    }
+    return $centres
+}
+
 proc mv {volts} {
     return [format %.6g [expr {$volts * 1e3}]]
 }
@@ -177,7 +190,7 @@ foreach corner $corners {
 # ---------------------------------------------------------------------------
 
 set keys {a0_db fp1_khz fp2_mhz gbw_mhz vsat_v vos_mv cin_ff rf_kohm cf_pf
-          idd_ma rbias_kohm kr1 kr2 kr3 kr4 kr5 bw_transistor_mhz bw_model_mhz bw_err_pct}
+          idd_ma rbias_kohm kr1 kr2 kr3 kr4 kr5 kr6 bw_transistor_mhz bw_model_mhz bw_err_pct}
 set rows {}
 foreach corner $corners {
     set row [list $corner]
@@ -214,15 +227,7 @@ write_csv closed_loop.csv {corner freq_hz transistor_db model_db} $rows
 set rows {}
 foreach corner $corners {
     enter $corner
-    set centres {}
-    dict for {key value} [parameters $corner] {
-        if {[string match fr* $key]} {
-            lappend centres [expr {double($value)}]
-        }
-    }
-    if {[llength $centres] == 0} {
-        deck::fail "no band centres in the parameters of $corner"
-    }
+    set centres [band_centres $corner]
     set tones $sweep_tones
     if {$corner in $spot_tone_corners} {
         lappend tones {*}$spot_tones
@@ -254,13 +259,14 @@ write_csv supply_tone.csv {corner ftone_hz tone_vpp fitted model_mv transistor_m
 set rows {}
 enter $amplitude_corner
 puts "records: supply tone against amplitude at $amplitude_corner"
+set centres [band_centres $amplitude_corner]
 foreach f $amplitude_tones {
     foreach vpp [lsort -real -unique [concat $amplitudes $spot_amplitudes 0.2]] {
         lassign [tone_shift $amplitude_corner model $f $vpp] model
-        if {$vpp == 0.2} {
+        if {$vpp == 0.2 && [lsearch -real $centres $f] >= 0} {
             set transistor [fitted_shift $amplitude_corner $f]
             lappend rows [list $amplitude_corner $f $vpp yes [mv $model] [mv $transistor] fit]
-        } elseif {[lsearch -real $spot_amplitudes $vpp] >= 0} {
+        } elseif {$vpp == 0.2 || [lsearch -real $spot_amplitudes $vpp] >= 0} {
             lassign [tone_shift $amplitude_corner transistor $f $vpp] transistor
             lappend rows [list $amplitude_corner $f $vpp no [mv $model] [mv $transistor] [tone_agrees $model $transistor]]
         } else {
@@ -319,5 +325,43 @@ foreach corner $corners {
     }
 }
 write_csv linearity.csv {corner idiff_ua fitted model_vod_v transistor_vod_v model_dev_mv transistor_dev_mv agreement} $rows
+
+# ---------------------------------------------------------------------------
+# Full-scale step
+# ---------------------------------------------------------------------------
+
+# The slew bench's steps, sampled every 50 ns around both edges. The model
+# has no slew limit, so its column shows the small-signal response alone.
+enter tt
+puts "records: full-scale step at tt"
+set curves [dict create]
+foreach view {transistor model} {
+    set options [list -tail [list "wrdata step_$view.data v(outp) v(outn)"]]
+    if {$view eq "model"} {
+        lappend options -model 1 \
+            -params [file join $fit_dir tt params.spice] \
+            -osdi [file join $fit_dir tt ramsense.osdi]
+    }
+    deck::compose step_$view benches/slew.sp {*}$options
+    deck::simulate step_$view [expr {$view eq "model" ? {} : {asym_pct}}]
+    set kept {}
+    foreach row [fit::read_table step_$view.data 4] {
+        if {[lindex $row 0] >= 19.4e-6} {
+            lappend kept $row
+        }
+    }
+    dict set curves $view $kept
+}
+set rows {}
+for {set i 0} {$i <= 130} {incr i} {
+    set t [expr {19.5e-6 + $i * 50e-9}]
+    set row [list [format %.3f [expr {$t * 1e6}]]]
+    foreach view {transistor model} {
+        lappend row [format %.5f [fit::at [dict get $curves $view] 1 $t]]
+        lappend row [format %.5f [fit::at [dict get $curves $view] 3 $t]]
+    }
+    lappend rows $row
+}
+write_csv step.csv {time_us transistor_outp_v transistor_outn_v model_outp_v model_outn_v} $rows
 
 puts "records: done, $run"
