@@ -4,7 +4,9 @@
 
 * run length in tone periods
 .param tone_corner_ratio   = 25
-.param tone_settle_periods = 40
+* Settling lasts at least 40 periods and 100 ns. The closed loop settles
+* with a time constant near 15 ns, so a 2.4 GHz tone needs 240 periods.
+.param tone_settle_periods = {max(40, ceil(ftone * 100n))}
 .param tone_window_periods = 20
 .param tone_steps          = 64
 

@@ -1,0 +1,138 @@
+========================
+Behavioural model
+========================
+
+1. Model
+========
+
+model/ramsense.va describes ramsense between its own pins (VDD VSS IINP
+IINN OUTP OUTN IBIAS) in Verilog-A for OpenVAF. It is continuous-time
+throughout, with its filters built from ddt and internal nodes, because
+OpenVAF compiles cross, timer, transition, idtmod and absdelay but gives
+wrong results with them. `make model` builds build/model/ramsense.osdi, and
+the model bench builds its own copy in each run folder. A deck loads it with
+`pre_osdi` in its .control block and an N instance with a .model line, as
+model/fixture.sp does.
+
+The amplifier is a differential gain with a dominant pole and a second
+pole. The dominant pole is an internal state u that integrates the input
+at the gain-bandwidth product at every level, while its static gain falls
+as its output nears vsat:
+
+.. math::
+
+   \frac{v_{sat}\,u}{a_0} + \frac{1}{2\pi a_0 f_{p1}}\,\frac{d}{dt}\bigl(v_{sat}\tanh u\bigr) = v_{id}
+
+The second pole follows v_sat·tanh(u), and its output is the differential
+output Vod. The input is
+
+.. math::
+
+   v_{id} = V(IINP) - V(IINN) + v_{os} + \sum_{i=1}^{6} k_i\,y_i^2
+
+where y_i is the supply voltage through the i-th band-pass, a second-order
+section of quality factor 0.5 with unity gain at its centre f_i. The squared
+band outputs carry the DC shift that a supply tone leaves at the amplifier
+input, so the shift grows with the square of the tone amplitude and follows
+frequency through the weights k_i. The outputs sit at Vcm ± Vod/2 behind
+10 ohm, with Vcm = 0.55·V(VDD, VSS) through a 20 MHz pole. Each input
+carries cin to VSS, and Rf ∥ Cf joins IINP to OUTN and IINN to OUTP, as in
+the feedback block. The supply draws idd, and IBIAS sinks its current
+through rbias.
+
+The parameters are listed below, with the run that each is taken from.
+
+==========  ========================================  ==============================
+Parameter   Meaning                                   Taken from
+==========  ========================================  ==============================
+a0          DC differential gain                      open-loop run, 10 Hz
+fp1         dominant pole                             open-loop run, −3 dB point
+fp2         second pole                               open-loop run, phase at the
+                                                      loop crossover
+vsat        compression level of Vod                  closed-loop DC transfer
+vos         input-referred offset                     offset testbench
+cin         input capacitance per side                open-loop run, 1 MHz
+rf, cf      feedback network per side                 feedback block, 1 kHz, 1 MHz
+idd         supply current                            offset testbench
+rbias       IBIAS pin to VSS                          offset testbench
+f_i, k_i    rectification bands and weights           six supply-tone runs
+==========  ========================================  ==============================
+
+2. Fit
+======
+
+The model bench (model/bench.tcl, bench model of signoff/ramsense.toml)
+runs at each corner through the header and netlist that sign-off hands it,
+so the transistors are the extracted core with the bias and feedback
+schematics. It writes every deck, log and the fitted params.spice into its
+own run folder and reads nothing from another run. Its decks are the
+project's own testbenches, composed with the corner's header (model/deck.tcl),
+and one deck of its own:
+
+- model/open_loop.sp rebuilds the amplifier from its blocks. 1 GH chokes
+  close the loop at DC, so the operating point is the closed loop's, and
+  1 F capacitors drive the amplifier inputs above 1 Hz. The feedback
+  network's input side is held at AC ground, as the closed loop holds it.
+  A second copy of the feedback block, driven alone, gives Rf and Cf.
+- benches/dc.sp, with the solver tolerances tightened, gives the DC transfer
+  from −100 to +100 uA. vsat is solved from the mean swing at both ends
+  against zero input.
+- benches/offset.sp gives the output offset, the supply current and the
+  IBIAS pin voltage at the end of a power-up transient. The offset is
+  referred to the input through the closed loop with the mirror model's
+  100 kohm.
+- benches/supply_tone.sp at 1, 10, 100, 250 and 700 MHz and 2.4 GHz gives
+  the signed shift at 200 mVpp, and the six weights are solved so that the
+  model meets each of the six points.
+- benches/ac.sp runs with the transistors and with the model (the fixture
+  swapped for model/fixture.sp), and bw_err_pct = 100 × abs(BWmodel /
+  BWtransistor − 1) is the model_bandwidth row.
+
+The bench also runs the model at the 100 MHz tone point and fails when it
+misses the transistor shift there by more than 10 %, which would mean a
+fault in the model or in the fit. Any simulation that stops, prints an
+error or leaves a figure out fails the bench. The fit procedures
+(model/fit.tcl) have known-answer cases in tests/cases/fit_*.fit.
+
+3. Agreement
+============
+
+.. include:: records/model_agreement.rst
+
+4. Limits of the model
+======================
+
+The model has no slew limit, so a full-scale step on it shows the
+small-signal response alone. It has no path from the input common mode to
+the output, so it gives no shift for the common-mode input tone. Its supply
+current does not follow the load, and it makes no noise. These are not
+used by any record.
+
+5. Failures met
+===============
+
+5.1 Open-loop gain four times too high
+--------------------------------------
+
+The first open-loop run left the feedback network's input side on the
+mirror model (100 kohm ∥ 2 pF). The outputs then carried Rf in series with
+100 kohm, and the gain read 84.3 dB at tt. The closed loop holds that side
+at virtual ground, so the outputs carry Rf to ground, and the gain that the
+closed loop sees (the input over the output in a closed-loop ac run at
+1 mHz to 100 Hz) is 71.9 dB. Two 1 F capacitors now hold the feedback
+network's input side at AC ground, and the open-loop run gives 71.85 dB at
+tt, the same as the closed loop.
+
+5.2 Rectification bands between distant points
+----------------------------------------------
+
+The first fit placed its bands at 1, 10 and 100 MHz, 433 MHz and 1.2 GHz.
+Above 1.2 GHz the top band falls off while the transistor shift keeps
+rising, and at 2.4 GHz the model gave 0.18 of the transistor shift (tt, a
+supply-tone run at 2.4 GHz with the corner's extracted netlist). The bands
+now run to 2.4 GHz, the edge of the record, and sit at 250 and 700 MHz in
+place of 433 MHz and 1.2 GHz. Note that these centres were chosen after
+transistor runs at tt at 3, 30, 250 and 700 MHz and 2.4 GHz beside the
+first fit's own points, so the tt spot checks of the frequency record are
+not independent of that choice. The spot checks at ss_cold and those of
+the amplitude and linearity records played no part in it.
