@@ -136,3 +136,18 @@ transistor runs at tt at 3, 30, 250 and 700 MHz and 2.4 GHz beside the
 first fit's own points, so the tt spot checks of the frequency record are
 not independent of that choice. The spot checks at ss_cold and those of
 the amplitude and linearity records played no part in it.
+
+5.3 Tone runs too short above 700 MHz
+-------------------------------------
+
+The tone benches settled for 40 tone periods before their 20-period
+window, which is 17 ns at 2.4 GHz. The closed loop settles with a time
+constant near 15 ns, so the shift was read before it had settled, on the
+transistors and on the model alike, and each settled differently. At tt
+the transistor shift at 2.4 GHz read 0.0265 mV after 40 periods and
+0.0173 mV after 240, and at 1.2 GHz 0.0062 mV against 0.0055 mV (the
+supply-tone deck on the tt netlist of the records run at commit 3a6987c,
+run outside the records). The model, fitted to the short runs, missed its
+own fit point at 2.4 GHz by 65 % in that records run. The tone benches now
+settle for at least 40 periods and 100 ns (benches/measure/tone_average.sp).
+At 100 MHz this changes nothing, and at 433 MHz it adds four periods.
