@@ -74,7 +74,10 @@ if $?tone_failed = 0
   let off_low   = {$tone_off_plot}.off_low
   let off_swing = off_high - off_low
   let on_swing  = on_high - on_low
-  let tone_end  = tone_stop * (1 - 1e-6)
+  * A run stops early when it ends more than half a step short. The stop
+  * time reaches tran rounded to six digits, so a tighter bound fails on
+  * a run that did reach it.
+  let tone_end  = tone_stop - tone_step / 2
   let tone_pp   = $tone_target
   let tone_faults = 0
 
