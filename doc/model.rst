@@ -151,3 +151,13 @@ run outside the records). The model, fitted to the short runs, missed its
 own fit point at 2.4 GHz by 65 % in that records run. The tone benches now
 settle for at least 40 periods and 100 ns (benches/measure/tone_average.sp).
 At 100 MHz this changes nothing, and at 433 MHz it adds four periods.
+
+5.4 Tone runs that reached their end judged short
+-------------------------------------------------
+
+With 70 settling periods at 700 MHz the stop time is 128.571428 ns, which
+reaches tran rounded to six digits (128.571 ns). The tone bench's check,
+which wanted the run to reach its stop time within a millionth, then read
+every run at 700 MHz as stopped early and printed no shift, so the model
+bench failed at every corner. A run now stops early only when it ends more
+than half a step short (benches/measure/tone_shift.sp).
