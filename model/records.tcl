@@ -339,11 +339,11 @@ foreach corner $corners {
     puts "records: supply tone against frequency at $corner"
     foreach f $tones {
         lassign [tone_shift $corner model $f 0.2] model
-        set fitted [expr {[lsearch -real $centres $f] >= 0}]
+        set fitted [expr {[lsearch -exact -real $centres $f] >= 0}]
         if {$fitted} {
             set transistor [fitted_shift $corner $f]
             lappend rows [list $corner $f 0.2 yes [mv $model] [mv $transistor] fit]
-        } elseif {$corner in $spot_tone_corners && [lsearch -real $spot_tones $f] >= 0} {
+        } elseif {$corner in $spot_tone_corners && [lsearch -exact -real $spot_tones $f] >= 0} {
             lassign [tone_shift $corner transistor $f 0.2] transistor
             lappend rows [list $corner $f 0.2 no [mv $model] [mv $transistor] [tone_agrees $model $transistor]]
         } else {
@@ -364,10 +364,10 @@ set centres [band_centres $amplitude_corner]
 foreach f $amplitude_tones {
     foreach vpp [lsort -real -unique [concat $amplitudes $spot_amplitudes 0.2]] {
         lassign [tone_shift $amplitude_corner model $f $vpp] model
-        if {$vpp == 0.2 && [lsearch -real $centres $f] >= 0} {
+        if {$vpp == 0.2 && [lsearch -exact -real $centres $f] >= 0} {
             set transistor [fitted_shift $amplitude_corner $f]
             lappend rows [list $amplitude_corner $f $vpp yes [mv $model] [mv $transistor] fit]
-        } elseif {$vpp == 0.2 || [lsearch -real $spot_amplitudes $vpp] >= 0} {
+        } elseif {$vpp == 0.2 || [lsearch -exact -real $spot_amplitudes $vpp] >= 0} {
             lassign [tone_shift $amplitude_corner transistor $f $vpp] transistor
             lappend rows [list $amplitude_corner $f $vpp no [mv $model] [mv $transistor] [tone_agrees $model $transistor]]
         } else {
