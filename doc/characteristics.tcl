@@ -153,17 +153,25 @@ foreach row $limits {
         fail "no value for row $name in $values_path"
     }
     set entries [dict get $values $name]
-    set typical {}
-    set sum 0.0
-    set count 0
+    # typical: the mean of the samples at tt, else the worst tt entry
+    set typical_entries {}
+    set samples {}
     foreach entry $entries {
         lassign $entry where value
         if {[regexp {^tt( |$)} $where]} {
-            set sum [expr {$sum + $value}]
-            incr count
+            lappend typical_entries $entry
+            if {[string match "*sample*" $where]} {
+                lappend samples $value
+            }
         }
     }
-    set typical [expr {$count ? [number [expr {$sum / $count}]] : "—"}]
+    if {[llength $samples]} {
+        set typical [number [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]]
+    } elseif {[llength $typical_entries]} {
+        set typical [number [lindex [worst $row $typical_entries] 1]]
+    } else {
+        set typical "—"
+    }
     lassign [worst $row $entries] where value
     set bench [lindex [split [dict get $row figure] .] 0]
     set view [expr {$bench eq "model" ? "model against extracted" : "extracted"}]

@@ -89,8 +89,9 @@ the view column, "extracted" means the four core blocks (stage1, stage2,
 cmfb1, cmfb2) simulated from their extracted layouts (capacitance only),
 with the bias and feedback blocks as schematics with estimated wire loads.
 "model against extracted" is the Verilog-A model compared with that
-netlist. Typical is the tt value, or the mean of the samples for a mismatch
-row. The noise row is an estimate from .noise.
+netlist. Typical is the tt value (the worse of the two tone frequencies), or
+the mean of the samples for a mismatch row. The noise row is an estimate
+from .noise.
 
 .. include:: records/characteristics.rst
 

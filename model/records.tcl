@@ -431,8 +431,9 @@ write_csv linearity.csv {corner idiff_ua fitted model_vod_v transistor_vod_v mod
 # Full-scale step
 # ---------------------------------------------------------------------------
 
-# The slew bench's steps, sampled every 50 ns around both edges. The model
-# has no slew limit, so its column shows the small-signal response alone.
+# The slew bench's steps, sampled every 5 ns from 50 ns before each edge to
+# 350 ns after it. The model has no slew limit, so its column shows the
+# small-signal response alone.
 enter tt
 puts "records: full-scale step at tt"
 set curves [dict create]
@@ -447,23 +448,23 @@ foreach view {transistor model} {
     deck::simulate step_$view [expr {$view eq "model" ? {} : {asym_pct}}]
     set kept {}
     foreach row [fit::read_table step_$view.data 4] {
-        if {[lindex $row 0] >= 19.4e-6} {
-            lappend kept $row
+        lassign $row t outp - outn
+        if {$t >= 19.9e-6} {
+            lappend kept [list $t [expr {$outp - $outn}]]
         }
     }
     dict set curves $view $kept
 }
 set rows {}
-for {set i 0} {$i <= 130} {incr i} {
-    set t [expr {19.5e-6 + $i * 50e-9}]
-    set row [list [format %.3f [expr {$t * 1e6}]]]
-    foreach view {transistor model} {
-        lappend row [format %.5f [fit::at [dict get $curves $view] 1 $t]]
-        lappend row [format %.5f [fit::at [dict get $curves $view] 3 $t]]
+foreach {edge start} {fall 20e-6 rise 23e-6} {
+    for {set i -10} {$i <= 70} {incr i} {
+        set t [expr {$start + $i * 5e-9}]
+        lappend rows [list $edge [expr {$i * 5}] \
+            [format %.5f [fit::at [dict get $curves transistor] 1 $t]] \
+            [format %.5f [fit::at [dict get $curves model] 1 $t]]]
     }
-    lappend rows $row
 }
-write_csv step.csv {time_us transistor_outp_v transistor_outn_v model_outp_v model_outn_v} $rows
+write_csv step.csv {edge time_ns transistor_vod_v model_vod_v} $rows
 
 write_summary
 puts "records: done, $run"

@@ -81,46 +81,56 @@ built GDS by layout/picture.tcl (`make pictures`).
 The table below gives each row's figure on the schematic and with the core
 extracted. The schematic column comes from `signoff run
 signoff/ramsense.toml` before the core was drawn (every block a schematic
-with its estimated wire loads). The extracted column comes from the same run
-in CI (`.ci/run` on a clean clone) with stage1, stage2, cmfb1 and cmfb2
-simulated from their extracted netlists (capacitance only) and the bias and
-feedback blocks as schematics. Its worst figure is taken over the four locked
-corners, or over the fixed-seed samples at tt, and its tt figure comes from
-the same run. Every row but model_bandwidth is met at every corner and over every
-sample in both runs. Sign-off's own table (build/signoff/ramsense/spec/)
-labels the mixed netlist "schematic", because the bias and feedback blocks
-have no layout.
+with its estimated wire loads). The extracted column comes from `signoff run
+signoff/ramsense.toml` at commit 7a46845, with stage1, stage2, cmfb1 and
+cmfb2 simulated from their extracted netlists (capacitance only) and the
+bias and feedback blocks as schematics. That run ended in SIGNOFF PASS. Its
+worst figure is taken over the four locked corners, or over the fixed-seed
+samples at tt, and its tt figure comes from the same run. Every row is met
+at every corner and over every sample in both runs. Sign-off's own table
+(build/signoff/ramsense/spec/) labels the mixed netlist "schematic",
+because the bias and feedback blocks have no layout. The datasheet
+(doc/datasheet.rst) gives every corner of the same run.
 
 | Row | Limit | Schematic, worst | Extracted core, tt | Extracted core, worst | Bench |
 |---|---|---|---|---|---|
 | function_typical | ≤ 1 % | 0.028 % (tt only) | 0.028 % | tt only | tran |
 | function | ≤ 1 % | 0.040 % (ss_hot) | 0.028 % | 0.040 % (ss_hot) | tran |
 | transimpedance | ≤ 1 % | 0.040 % (ss_hot) | 0.028 % | 0.040 % (ss_hot) | dc |
-| bandwidth | ≥ 5 MHz | 10.05 MHz (ss_hot) | 12.54 MHz | 10.16 MHz (ss_cold) | ac |
-| supply_tone, 100 MHz | ≤ 5 mV | 0.0071 mV (ss_cold) | 0.025 mV | 0.029 mV (ss_cold) | supply_tone |
-| supply_tone, 433 MHz | ≤ 5 mV | 0.00023 mV (ss_hot) | 0.093 mV | 0.099 mV (ss_cold) | supply_tone |
-| supply_tone_mismatch, 10 samples | ≤ 5 mV | 0.0050 mV | — | 0.095 mV (433 MHz) | supply_tone |
-| input_tone | ≤ 10 mV | 2.2e-6 mV (ss_cold) | 2.0e-5 mV | 4.7e-5 mV (ss_hot) | input_tone |
-| input_tone_mismatch, 10 samples | ≤ 10 mV | 9.8e-6 mV | — | 3.0e-5 mV | input_tone |
-| supply_ripple, 30 samples | ≤ −40 dB | −64.4 dB | — | −71.0 dB | psrr |
+| bandwidth | ≥ 5 MHz | 10.05 MHz (ss_hot) | 12.55 MHz | 10.17 MHz (ss_cold) | ac |
+| supply_tone, 100 MHz | ≤ 5 mV | 0.0071 mV (ss_cold) | 0.0074 mV | 0.0096 mV (ff_cold) | supply_tone |
+| supply_tone, 433 MHz | ≤ 5 mV | 0.00023 mV (ss_hot) | 0.0027 mV | 0.0067 mV (ff_cold) | supply_tone |
+| supply_tone_mismatch, 10 samples | ≤ 5 mV | 0.0050 mV | — | 0.0089 mV (100 MHz) | supply_tone |
+| input_tone | ≤ 10 mV | 2.2e-6 mV (ss_cold) | 1.4e-5 mV | 5.9e-5 mV (ss_hot) | input_tone |
+| input_tone_mismatch, 10 samples | ≤ 10 mV | 9.8e-6 mV | — | 2.9e-5 mV | input_tone |
+| supply_ripple, 30 samples | ≤ −40 dB | −64.4 dB | — | −70.8 dB | psrr |
 | offset, 30 samples | ≤ 12 mV | 7.39 mV | — | 6.79 mV | offset |
 | supply_current | ≤ 1.6 mA | 1.23 mA (tt only) | 1.23 mA | tt only | idle |
-| stability_differential | ≥ 45° | 68.0° (ss_hot) | 69.0° | 66.0° (ss_hot) | loops |
-| stability_cmfb1 | ≥ 45° | 96.5° (ff_cold) | 97.3° | 95.7° (ff_cold) | loops |
-| stability_cmfb2 | ≥ 45° | 73.2° (ff_cold) | 74.3° | 71.1° (ff_cold) | loops |
+| stability_differential | ≥ 45° | 68.0° (ss_hot) | 68.8° | 65.8° (ss_hot) | loops |
+| stability_cmfb1 | ≥ 45° | 96.5° (ff_cold) | 97.2° | 95.6° (ff_cold) | loops |
+| stability_cmfb2 | ≥ 45° | 73.2° (ff_cold) | 74.0° | 70.8° (ff_cold) | loops |
 | startup | ≤ 10 us | 4.10 us (ss_cold) | 2.76 us | 4.15 us (ss_cold) | startup |
-| slew_symmetry (stretch) | ≤ 10 % | 5.7 % (ff_cold) | 7.9 % | 7.9 % (tt) | slew |
+| slew_symmetry (stretch) | ≤ 10 % | 5.7 % (ff_cold) | 8.3 % | 8.3 % (tt) | slew |
 | noise (stretch) | ≤ 4 pA/√Hz | 3.45 pA/√Hz (ss_hot) | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | noise |
-| model_bandwidth | ≤ 10 % | not built | not built | not built | model |
+| model_bandwidth | ≤ 10 % | — | 0.05 % | 1.22 % (ss_hot) | model |
 
-At the worst corner the supply-tone shift grows about fourfold at 100 MHz
-and about 400-fold at 433 MHz once the core wiring is extracted, and stays
-more than 50 times under its limit. The cause was not analysed in a run of
-its own. The extracted A and B nets of a block differ by up to 12 % in
-capacitance (stage-2 layout note), which turns rectified common-mode
-interference into a differential shift, and is the likely one. The idle bench reads core branch currents of 38.6 uA
-(stage 1) and 54.6 uA (stage 2) at tt on the extracted core, against design
-values of 40 and 60 uA.
+The first drawn core raised the supply-tone shift about fourfold at 100 MHz
+and about 400-fold at 433 MHz. In stage 1 the follower tracks UP and DP lay
+beside one rail and their partners UN and DN beside the other, and in stage
+2 the first A track of each channel ran beside VDD where its B partner did
+not, so a supply tone coupled into the two halves unequally. Each signal
+track now runs between the same rails as its partner (section 5 of the
+stage-1 layout note, the stage-2 layout note). The shift at 433 MHz came
+down from 0.099 to 0.0067 mV worst and at 100 MHz from 0.029 to 0.0096 mV
+worst (the run above against the CI run of commit f603d5d). In the run
+above the idle bench reads core branch currents of 38.6 uA (stage 1) and
+54.6 uA (stage 2) at tt on the extracted core, against design values of 40
+and 60 uA.
+
+The model_bandwidth row compares the Verilog-A model with the transistors
+on closed-loop bandwidth at each corner. The model's parameters, its
+records and their transistor spot checks are in doc/model.rst and
+doc/records/ (`make records`).
 
 Each drawn block also passes its own configuration, signoff/ramsense_BLOCK.toml
 (kind analog): zero DRC errors in the kit's deck, an LVS match, and the
