@@ -167,8 +167,10 @@ The four core blocks are drawn by one Magic script each from the kit's
 device generators, with common-centroid input and core pairs, mirrors
 interdigitated with their copies, and the A half of each block the mirror
 image of the B half. The bias and feedback blocks are not drawn. The areas
-below are those of the blocks' own sign-off runs (signoff run
-signoff/ramsense_BLOCK.toml), whose DRC and LVS are clean.
+below are those printed by the blocks' own sign-off runs (signoff run
+signoff/ramsense_BLOCK.toml), each with zero DRC errors and an LVS match:
+stage1 on the layout of commit 682282b, stage2 on that of commit bfb5258,
+and cmfb1 and cmfb2 in the CI run of commit f603d5d.
 
 ========  ===========  ===========================================
 Block     Area (um²)   Picture

@@ -116,12 +116,14 @@ used by any record.
 
 The first open-loop run left the feedback network's input side on the
 mirror model (100 kohm ∥ 2 pF). The outputs then carried Rf in series with
-100 kohm, and the gain read 84.3 dB at tt. The closed loop holds that side
-at virtual ground, so the outputs carry Rf to ground, and the gain that the
-closed loop sees (the input over the output in a closed-loop ac run at
-1 mHz to 100 Hz) is 71.9 dB. Two 1 F capacitors now hold the feedback
-network's input side at AC ground, and the open-loop run gives 71.85 dB at
-tt, the same as the closed loop.
+100 kohm, and the gain read 84.3 dB at tt (a trial of the bench on the
+extracted netlist of commit f603d5d). The closed loop holds that side at
+virtual ground, so the outputs carry Rf to ground, and the gain that the
+closed loop sees (the input over the output in a closed-loop ac run of the
+same netlist from 1 mHz to 100 Hz) is 71.9 dB. Two 1 F capacitors now hold
+the feedback network's input side at AC ground, and the open-loop run gives
+71.85 dB at tt (make records at commit 7a46845), the same as the closed
+loop.
 
 5.2 Rectification bands between distant points
 ----------------------------------------------
