@@ -226,7 +226,8 @@ proc fit::rectification {points centres q factor} {
     return [fit::solve $matrix $vector]
 }
 
-# Gaussian elimination with partial pivoting.
+# Gaussian elimination with partial pivoting (tcllib's solveGauss does not
+# pivot, and stops on a zero leading entry of a matrix that is not singular).
 proc fit::solve {matrix vector} {
     set n [llength $vector]
     for {set i 0} {$i < $n} {incr i} {

@@ -138,9 +138,9 @@ proc read_misses {path} {
 # Judging a run
 # ---------------------------------------------------------------------------
 
-# Returns {} for a pass, or a list of reasons for a failure. runner is the
-# first word of the command, so that a watchdog stop can be named.
-proc judge {expectations output status runner} {
+# Returns {} for a pass, or a list of reasons for a failure. command is the
+# command that ran, so that a watchdog stop and the program can be named.
+proc judge {expectations output status command} {
     global number_pattern time_limit
 
     # figures printed
@@ -190,10 +190,12 @@ proc judge {expectations output status runner} {
             lappend reasons "ran without an error and printed [join [dict keys $figures] {, }]"
         }
     }
-    if {$needs_run && $status == 124 && $runner eq "timeout"} {
-        lappend reasons "$runner stopped by the $time_limit s watchdog"
+    set watched [expr {[lindex $command 0] eq "timeout"}]
+    set program [lindex $command [expr {$watched ? 2 : 0}]]
+    if {$needs_run && $status == 124 && $watched} {
+        lappend reasons "$program stopped by the $time_limit s watchdog"
     } elseif {$needs_run && $status != 0} {
-        lappend reasons "the case exited with status $status"
+        lappend reasons "$program exited with status $status"
     }
     return $reasons
 }
@@ -246,7 +248,7 @@ proc run_case {path work} {
         return [list "no log from ngspice"]
     }
     set output [split [fileutil::cat $log] "\n"]
-    return [judge $expectations $output $status [lindex $command 0]]
+    return [judge $expectations $output $status $command]
 }
 
 # ---------------------------------------------------------------------------
@@ -276,8 +278,11 @@ proc run_fit_case {path work} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
     cd $here
+    if {![file exists $log]} {
+        return [list "no log from tclsh"]
+    }
     set output [split [fileutil::cat $log] "\n"]
-    return [judge $expectations $output $status [lindex $command 0]]
+    return [judge $expectations $output $status $command]
 }
 
 # ---------------------------------------------------------------------------
