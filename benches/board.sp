@@ -4,11 +4,22 @@
 * A bench drives supply (DC source node), ibias (bench current) and the two
 * input currents into iinp and iinn; the tone benches couple into board.
 
+* logic supply default, set by the corner in sign-off
+.param vddd = 1.2
+
 * bias-tee choke and pin model
 LCHOKE supply board   10u
 LPIN   board  pin     1n
 RPIN   pin    vdd     0.2
 CPIN   vdd    0       1p
+
+* logic supply and its pin model
+* No block of the continuous amplifier draws from VDDD, so the die node
+* ends in the pin capacitance.
+VDDDSUP supply_logic 0 {vddd}
+LPIND   supply_logic pin_logic 1n
+RPIND   pin_logic    vddd      0.2
+CPIND   vddd         0         1p
 
 * bench current source impedance
 RIBIAS ibias  0       1meg

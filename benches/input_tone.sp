@@ -17,9 +17,15 @@ IBS  0      ibias 10u
 IINP 0      iinp  dc 25u  sin(25u  {tone_amp} {ftone})
 IINN 0      iinn  dc -25u sin(-25u {tone_amp} {ftone})
 
+* mode, continuous unless the row sets chop
+.param   chop = 0
+.csparam chop = {chop}
+
 .save v(outp) v(outn) v(avg_out) @iinp[current]
 
 .control
+.include $ROOT/benches/measure/continuous.sp
+
 set tone_target    = 20u
 set tone_amplitude = 10u
 set tone_probe     = "@iinp[current]"

@@ -11,9 +11,15 @@ IBS  0      ibias 10u
 IINP 0      iinp  25u
 IINN 0      iinn  -25u
 
+* mode, continuous unless the row sets chop
+.param   chop = 0
+.csparam chop = {chop}
+
 .save v(outp) v(outn) v(vdd)
 
 .control
+.include $ROOT/benches/measure/continuous.sp
+
 set ripple_freq = 1e6
 
 .include $ROOT/benches/measure/tone_ripple.sp

@@ -11,9 +11,15 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 
 .include $ROOT/benches/measure/core_replica.sp
 
+* mode, continuous unless the row sets chop
+.param   chop = 0
+.csparam chop = {chop}
+
 .save v(outp) v(outn) v(supply) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 
 .control
+.include $ROOT/benches/measure/continuous.sp
+
 * The 10 ns step limit bounds the error of the settling instant.
 tran 5n 40u 0 10n
 

@@ -22,9 +22,15 @@ VTONE tone   0     dc 0 ac 1 sin(0 {tone_amp} {ftone})
 RTONE tone   couple 50
 CTONE couple board  1n
 
+* mode, continuous unless the row sets chop
+.param   chop = 0
+.csparam chop = {chop}
+
 .save v(outp) v(outn) v(vdd) v(avg_out)
 
 .control
+.include $ROOT/benches/measure/continuous.sp
+
 set tone_target = 0.2
 set tone_probe  = "v(vdd)"
 set tone_label  = tone_mvpp

@@ -12,9 +12,15 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 IINP 0 iinp pwl(0 {ifs/2}  30u {ifs/2}  30.01u {-ifs/2})
 IINN 0 iinn pwl(0 {-ifs/2} 30u {-ifs/2} 30.01u {ifs/2})
 
+* mode, continuous unless the row sets chop
+.param   chop = 0
+.csparam chop = {chop}
+
 .save v(outp) v(outn) v(iinp) v(iinn)
 
 .control
+.include $ROOT/benches/measure/continuous.sp
+
 tran 5n 40u
 
 * plateau ends, before the step and at the end
