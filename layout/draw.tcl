@@ -19,7 +19,7 @@ proc rect {layer x1 y1 x2 y2} {
     set bottom [on_grid [expr {min($y1, $y2)}]]
     set right  [on_grid [expr {max($x1, $x2)}]]
     set top    [on_grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
+    box values ${left}um ${bottom}um ${right}um ${top}um
     paint $layer
 }
 
@@ -62,7 +62,7 @@ proc tap {kind x1 y1 x2 y2} {
 proc generate {name device x y params} {
     set x [on_grid $x]
     set y [on_grid $y]
-    box ${x}um ${y}um ${x}um ${y}um
+    box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$device $name {*}$params
 }
 
@@ -162,7 +162,7 @@ proc crossing {x y h} {
 
 proc probe {net layer x y {size 0}} {
     set half [expr {$size / 2.0}]
-    box [on_grid [expr {$x - $half}]]um [on_grid [expr {$y - $half}]]um \
+    box values [on_grid [expr {$x - $half}]]um [on_grid [expr {$y - $half}]]um \
         [on_grid [expr {$x + $half}]]um [on_grid [expr {$y + $half}]]um
     label $net c $layer
 }

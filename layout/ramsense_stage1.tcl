@@ -2,6 +2,8 @@
 # ramsense_stage1.tcl    Layout of the stage-1 input cell
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 drc off
 load ramsense_stage1
 
@@ -18,19 +20,6 @@ set track_pitch  0.50
 set gate_pitch   0.60
 set row_gap      3.60
 set well_gap     2.00
-
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 
 proc widen {key low high} {
     global extent
@@ -106,9 +95,8 @@ proc lineup {name units} {
     foreach {label nf} $units centre $centres {
         set cx [expr {$centre - $shift}]
         set rx [ring_x $name $nf]
-        box [snap [expr {$cx - $rx}]]um [snap [expr {$y - $ry}]]um \
-            [snap [expr {$cx - $rx}]]um [snap [expr {$y - $ry}]]um
-        magic::gencell sg13g2::sg13_hv_$kind $label w $w l $l nf $nf {*}$device_options
+        generate $label sg13_hv_$kind [expr {$cx - $rx}] [expr {$y - $ry}] \
+            [list w $w l $l nf $nf {*}$device_options]
         dict set unit $label [dict create row $name x $cx nf $nf]
     }
     set reach [expr {$shift + ([dict get $rows $name kind] eq "pmos" ? 0.77 : 0.42)}]
@@ -170,7 +158,7 @@ proc terminal {side label net} {
     set name [dict get $::unit $label row]
     set y [track_y $name $net]
     foreach x [columns $label $side] {
-        cut via2 $x $y
+        square via2 $x $y 0.2
         widen "$name track $net" $x $x
     }
 }
@@ -184,10 +172,9 @@ proc gate {label net} {
     set x [dict get $unit $label x]
     set strip [expr {[dict get $rows $name y] + [dict get $rows $name w] / 2.0 + 0.22}]
     set y [gate_y $name $net]
-    set half [expr {$track_width / 2.0}]
-    cut via2 $x $strip
-    rect m3 [expr {$x - $half}] [expr {$strip - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
-    cut via2 $x $y
+    square via2 $x $strip 0.2
+    riser $x [expr {$strip - 0.15}] [expr {$y + 0.15}] $track_width m3
+    square via2 $x $y 0.2
     widen "$name gate $net" $x $x
 }
 
@@ -199,7 +186,7 @@ proc well {label net} {
     set rx [ring_x $name [dict get $unit $label nf]]
     set y  [track_y $name $net]
     foreach side [list [expr {$x - $rx}] [expr {$x + $rx}]] {
-        cut via2 $side $y
+        square via2 $side $y 0.2
         widen "$name track $net" $side $side
     }
 }
@@ -226,55 +213,41 @@ proc column {net x {below 0.3} {above 0.3}} {
     dict for {name spec} $rows {
         if {[dict exists $extent "$name track $net"]} {
             foreach y [track_ys $name $net] {
-                cut via3 $x $y
+                square via3 $x $y 0.2
                 lappend taps $y
             }
             widen "$name track $net" $x $x
         }
         if {[dict exists $extent "$name gate $net"]} {
             set y [gate_y $name $net]
-            cut via2 $x $y
+            square via2 $x $y 0.2
             rect m3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-            cut via3 $x $y
+            square via3 $x $y 0.2
             widen "$name gate $net" $x $x
             lappend taps $y
         }
     }
     set low  [tcl::mathfunc::min {*}$taps]
     set high [tcl::mathfunc::max {*}$taps]
-    rect m4 [expr {$x - 0.15}] [expr {$low - $below}] [expr {$x + 0.15}] [expr {$high + $above}]
+    riser $x [expr {$low - $below}] [expr {$high + $above}] 0.3 m4
     return [list $x [expr {($low + $high) / 2.0}]]
 }
 
 proc draw_tracks {} {
     global rows extent track_width
-    set half [expr {$track_width / 2.0}]
     dict for {key span} $extent {
         lassign $key name type net
         lassign $span low high
+        set low  [expr {$low - 0.15}]
+        set high [expr {$high + 0.15}]
         if {$type eq "track"} {
             foreach y [track_ys $name $net] {
-                rect m3 [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
+                track $y $track_width $low $high m3
             }
         } else {
-            set y [gate_y $name $net]
-            rect m2 [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
+            track [gate_y $name $net] $track_width $low $high m2
         }
     }
-}
-
-proc probe {net place} {
-    lassign $place x y
-    box [snap [expr {$x - 0.15}]]um [snap [expr {$y - 0.15}]]um \
-        [snap [expr {$x + 0.15}]]um [snap [expr {$y + 0.15}]]um
-    label $net c m4
-}
-
-proc pin {net place index {use signal}} {
-    probe $net $place
-    port make $index
-    port use $use
-    port class inout
 }
 
 # ---------------------------------------------------------------------------
@@ -413,18 +386,23 @@ draw_tracks
 # Ports and probe labels
 # ---------------------------------------------------------------------------
 
-pin VDD  $place(VDD)  1 power
-pin VSS  $place(VSS)  2 ground
-pin INP  $place(INP)  3
-pin INN  $place(INN)  4
-pin OUTP $place(OUTP) 5
-pin OUTN $place(OUTN) 6
-pin PB   $place(PB)   7
-pin NB   $place(NB)   8
-pin CMC  $place(CMC)  9
+foreach {net use} {
+    VDD  power
+    VSS  ground
+    INP  signal
+    INN  signal
+    OUTP signal
+    OUTN signal
+    PB   signal
+    NB   signal
+    CMC  signal
+} {
+    pin $net m4 {*}$place($net) $use 0.3
+    port class inout
+}
 
 # mirror diode gates, read by the testbenches after extraction
-foreach net {TA TB BA BB} {probe $net $place($net)}
+foreach net {TA TB BA BB} {probe $net m4 {*}$place($net) 0.3}
 
 select top cell
 gds write ramsense_stage1.gds

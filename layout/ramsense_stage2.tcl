@@ -2,6 +2,8 @@
 # ramsense_stage2.tcl    Layout of the stage-2 output stage
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 units microns
 drc off
 load ramsense_stage2
@@ -31,22 +33,6 @@ set trunk_pairs {
 # Painting helpers
 # ---------------------------------------------------------------------------
 
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # A via gets pads of its own on both metals, because the contact type alone
 # leaves less than the 0.05 um of metal that V1.c1 asks around the cut.
 proc via {type x y} {
@@ -58,8 +44,8 @@ proc via {type x y} {
     square $type $x $y 0.26
 }
 
-# pin NET X Y CHANNEL: a Metal2 stub from (X, Y) to the net's track
-proc pin {net x y channel} {
+# stub NET X Y CHANNEL: a Metal2 stub from (X, Y) to the net's track
+proc stub {net x y channel} {
     lappend ::pins [list $net $x $y $channel]
 }
 
@@ -118,10 +104,8 @@ proc draw_unit {unit x y row} {
     lassign $::device($name) type w l nf drain gate source
     set xo [expr {$type eq "p" ? 0.62 : 0.0}]
     set yo [expr {$type eq "p" ? 0.62 : 0.18}]
-    box values [snap [expr {$x - $xo}]] [snap [expr {$y - $yo}]] \
-        [snap [expr {$x - $xo}]] [snap [expr {$y - $yo}]]
-    magic::gencell sg13g2::sg13_hv_${type}mos $unit w $w l $l nf $nf \
-        guard 0 topc 1 botc 0 viagate 0
+    generate $unit sg13_hv_${type}mos [expr {$x - $xo}] [expr {$y - $yo}] \
+        [list w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0]
     lassign [box values] x1 y1 x2 y2
     set width [unit_width $unit]
     if {abs($x2 - $x1 - 2 * $xo - $width) > 0.01} {
@@ -140,7 +124,7 @@ proc draw_unit {unit x y row} {
     rect metal1 [at -0.46] [expr {$top + 0.14}] \
         [at [expr {$last_gate + 0.08}]] [expr {$top + 0.30}]
     via via1 [at -0.46] [expr {$top + 0.28}]
-    pin $gate [at -0.46] [expr {$top + 0.28}] $row.up
+    stub $gate [at -0.46] [expr {$top + 0.28}] $row.up
 
     # drain strips and bar
     for {set strip 0} {$strip <= $nf} {incr strip 2} {
@@ -150,7 +134,7 @@ proc draw_unit {unit x y row} {
     }
     rect metal2 [at 0.05] [expr {$top + 0.6}] \
         [at [expr {$center + 0.1}]] [expr {$top + 1.0}]
-    pin $drain [at $center] [expr {$top + 0.8}] $row.up
+    stub $drain [at $center] [expr {$top + 0.8}] $row.up
 
     # source strips and bar
     for {set strip 1} {$strip <= $nf} {incr strip 2} {
@@ -161,7 +145,7 @@ proc draw_unit {unit x y row} {
     set first_source [expr {0.15 + $pitch}]
     rect metal2 [at [expr {$first_source - 0.1}]] [expr {$y - 1.3}] \
         [at [expr {$center + 0.1}]] [expr {$y - 0.9}]
-    pin $source [at $first_source] [expr {$y - 1.1}] $row.dn
+    stub $source [at $first_source] [expr {$y - 1.1}] $row.dn
 
     # well or substrate tie
     if {$type eq "p"} {
@@ -179,7 +163,7 @@ proc draw_unit {unit x y row} {
     rect metal1 [at -0.65] [expr {$y - 2.2}] \
         [at [expr {$width + 0.05}]] [expr {$y - 1.9}]
     via via1 [at -0.46] [expr {$y - 2.05}]
-    pin $::tie($name) [at -0.46] [expr {$y - 2.05}] $row.dn
+    stub $::tie($name) [at -0.46] [expr {$y - 2.05}] $row.dn
 }
 
 # ---------------------------------------------------------------------------
@@ -191,8 +175,7 @@ proc draw_unit {unit x y row} {
 proc draw_miller {x y direction rz cc output input} {
     set side 37.7
     set cap_x [expr {$direction < 0 ? $x - $side : $x}]
-    box values [snap $cap_x] [snap $y] [snap $cap_x] [snap $y]
-    magic::gencell sg13g2::cap_cmim $cc w 36.5 l 36.5 wmax 40 lmax 40
+    generate $cc cap_cmim $cap_x $y {w 36.5 l 36.5 wmax 40 lmax 40}
     lassign [box values] x1 y1 x2 y2
     set cap_center [expr {($x1 + $x2) / 2.0}]
     set cap_middle [expr {($y1 + $y2) / 2.0}]
@@ -210,7 +193,7 @@ proc draw_miller {x y direction rz cc output input} {
     via via4 $stack $top_via
     via via3 $stack $top_via
     via via2 $stack $top_via
-    pin $input $stack $top_via miller.up
+    stub $input $stack $top_via miller.up
 
     # bottom plate out to Metal2
     set bottom_stack [expr {$cap_outer + $direction * 1.2}]
@@ -224,8 +207,7 @@ proc draw_miller {x y direction rz cc output input} {
     # The generator draws the guard ring 0.46 um left of and below the box.
     set rz_x [expr {$cap_outer + $direction * 3.5 - 2.02 + 0.46}]
     set rz_y [expr {$cap_middle + 8.0}]
-    box values [snap $rz_x] [snap $rz_y] [snap $rz_x] [snap $rz_y]
-    magic::gencell sg13g2::rppd $rz w 2 l 9.8 bar 0
+    generate $rz rppd $rz_x $rz_y {w 2 l 9.8 bar 0}
     lassign [box values] x1 y1 x2 y2
     set rz_center [expr {($x1 + $x2) / 2.0}]
     set rz_middle [expr {($y1 + $y2) / 2.0}]
@@ -239,10 +221,10 @@ proc draw_miller {x y direction rz cc output input} {
         [expr {$bottom_stack - $direction * 0.2}] [expr {$cap_middle + 0.2}]
 
     # output end and guard ring
-    pin $output $rz_center [expr {$rz_middle + 5.14}] miller.up
+    stub $output $rz_center [expr {$rz_middle + 5.14}] miller.up
     set ring [expr {$rz_center + $direction * 1.56}]
     via via1 $ring $rz_middle
-    pin VSS $ring $rz_middle miller.up
+    stub VSS $ring $rz_middle miller.up
     return $cap_top
 }
 
@@ -414,7 +396,7 @@ foreach row $rows {
         foreach end {-1 1} {
             set x [expr {$end * ($half - 0.5)}]
             via via1 $x $tap
-            pin VDD $x $tap $row.up
+            stub VDD $x $tap $row.up
         }
     }
 
@@ -508,8 +490,7 @@ if {[needs_trunk VNC]} {
 foreach entry $pins {
     lassign $entry net x y channel
     set target [track_y $channel $net]
-    set half [expr {$stub_width / 2.0}]
-    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $target
+    riser $x $y $target $stub_width metal2
     via via2 $x $target
 }
 
@@ -545,10 +526,8 @@ foreach pair $trunk_pairs {
 foreach key [array names span] {
     lassign [split $key ,] channel net
     lassign $span($key) low high
-    set half [expr {$track_width / 2.0}]
     foreach y [track_ys $channel $net] {
-        rect metal3 [expr {$low - 0.2}] [expr {$y - $half}] \
-            [expr {$high + 0.2}] [expr {$y + $half}]
+        track $y $track_width [expr {$low - 0.2}] [expr {$high + 0.2}]
     }
 }
 
@@ -565,8 +544,7 @@ dict for {net xs} $trunk_x {
         foreach y $ys {
             via via3 $x $y
         }
-        rect metal4 [expr {$x - $half}] [expr {$bottom - 0.3}] \
-            [expr {$x + $half}] [expr {$top + 0.3}]
+        riser $x [expr {$bottom - 0.3}] [expr {$top + 0.3}] [expr {2 * $half}]
     }
     set trunk_middle($net) [expr {($bottom + $top) / 2.0}]
 }
@@ -576,7 +554,7 @@ dict for {net xs} $trunk_x {
 # ---------------------------------------------------------------------------
 
 # A net with a trunk is labelled on its middle, any other on its first track.
-proc net_label {net} {
+proc label_place {net} {
     if {[dict exists $::trunk_x $net]} {
         set x [lindex [dict get $::trunk_x $net] 0]
         set y $::trunk_middle($net)
@@ -588,27 +566,31 @@ proc net_label {net} {
         set layer metal3
     }
     square $layer $x $y 0.4
-    label $net c $layer
+    return [list $layer $x $y]
 }
 
-foreach net {VDD VSS INP INN OUTP OUTN PB NB CMC} {
-    net_label $net
-    findlabel $net
-    port make
+foreach {net use} {
+    VDD  power
+    VSS  ground
+    INP  {}
+    INN  {}
+    OUTP {}
+    OUTN {}
+    PB   {}
+    NB   {}
+    CMC  {}
+} {
+    pin $net {*}[label_place $net] $use 0.4
 }
-findlabel VDD
-port use power
-findlabel VSS
-port use ground
 
 # mirror gate nets, probed by the testbenches
 foreach net {TA TB BA BB} {
-    net_label $net
+    probe $net {*}[label_place $net] 0.4
 }
 
 # Magic writes no EXTBlock over an rppd, and without it the resistor is no
 # device, so the layer goes out as a mask hint of the top cell.
-property MASKHINTS_EXTBLOCK [lmap value $extblock {snap $value}]
+property MASKHINTS_EXTBLOCK [lmap value $extblock {on_grid $value}]
 
 # ---------------------------------------------------------------------------
 # Output
