@@ -292,10 +292,12 @@ proc load_wiring {plan} {
     return $plan
 }
 
-# Sense divider and feed-forward caps. The generator leaves a gap in the poly
-# between the last stripe of a bent resistor and its contact head, so it is
-# filled here. The resistors have no guard ring, because the ring's pSD would
-# sit closer to EXTBlock than EXTB.c allows.
+# Sense divider and feed-forward caps. Ten stripes give the nine bends of
+# b=9. Magic's snake keeps each bend inside its stripes, so rlength must be
+# 0.59 um longer than the schematic's l. The generator leaves a gap in the
+# poly between the last stripe and its contact head, so it is filled here.
+# The resistors have no guard ring, because the ring's pSD would sit closer
+# to EXTBlock than EXTB.c allows.
 proc divider {plan} {
     dict with plan {}
     set rhead [expr {$rlength / 2 + 0.165}]
@@ -394,4 +396,18 @@ proc supplies {plan} {
     riser $xvdd [expr {$vdd_load - 0.1}] [expr {$well_top - 0.7}]
     stack $xvdd [expr {$well_top - 1.2}]
     crossing $xvdd $vdd_load 0.2
+}
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+# Magic leaves the rppd and rhigh marker layers out of its GDS, so a block
+# with such resistors asks for them with -markers.
+proc write_gds {name {option ""}} {
+    select top cell
+    gds write $name.gds
+    if {$option eq "-markers"} {
+        exec tclsh [file join [file dirname [info script]] markers.tcl] $name.gds
+    }
 }

@@ -13,9 +13,7 @@ box 0 0 0 0
 # Floorplan
 # ---------------------------------------------------------------------------
 
-# Ten stripes give the nine bends of b=9. Magic's snake keeps each bend
-# inside its stripes, so rlength is drawn 0.59 um longer than the
-# schematic's l to extract as l=19u.
+# rlength extracts as the schematic's l=19u
 set plan {
     ytail         -11.5
     ypair         0
@@ -111,8 +109,5 @@ pin CMC  metal4 $xcmc -5
 # Output
 # ---------------------------------------------------------------------------
 
-gds write $top.gds
-
-# Magic leaves the resistor marker layers out of its GDS.
-exec tclsh [file join [file dirname [info script]] markers.tcl] $top.gds
+write_gds $top -markers
 quit -noprompt

@@ -404,6 +404,5 @@ foreach {net use} {
 # mirror diode gates, read by the testbenches after extraction
 foreach net {TA TB BA BB} {probe $net m4 {*}$place($net) 0.3}
 
-select top cell
-gds write ramsense_stage1.gds
+write_gds ramsense_stage1
 quit -noprompt

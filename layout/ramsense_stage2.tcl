@@ -598,5 +598,5 @@ property MASKHINTS_EXTBLOCK [lmap value $extblock {on_grid $value}]
 
 select top cell
 puts "ramsense_stage2 bounding box: [box values]"
-gds write ramsense_stage2.gds
+write_gds ramsense_stage2
 quit -noprompt
