@@ -40,6 +40,17 @@ proc riser {x y1 y2 {width 0.4} {layer metal4}} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
+# A via gets pads of its own on both metals, because the contact type alone
+# leaves less than the 0.05 um of metal that V1.c1 asks around the cut.
+proc via {type x y {pad 0.4}} {
+    set metals {via1 {metal1 metal2} via2 {metal2 metal3}
+                via3 {metal3 metal4} via4 {metal4 metal5}}
+    foreach metal [dict get $metals $type] {
+        square $metal $x $y $pad
+    }
+    square $type $x $y 0.26
+}
+
 # metal1 to metal4
 proc stack {x y {size 0.4}} {
     foreach layer {metal1 metal2 metal3 via1 via2 via3} {

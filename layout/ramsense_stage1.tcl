@@ -8,7 +8,7 @@ drc off
 load ramsense_stage1
 
 # ---------------------------------------------------------------------------
-# Drawing helpers
+# Dimensions and spans
 # ---------------------------------------------------------------------------
 
 # Source and drain vias stop at 90 % of the finger so that the column Metal2
@@ -21,6 +21,7 @@ set gate_pitch   0.60
 set row_gap      3.60
 set well_gap     2.00
 
+# span of a track or gate line, grown to take in low..high
 proc widen {key low high} {
     global extent
     if {[dict exists $extent $key]} {

@@ -15,13 +15,12 @@ load ramsense_stage2
 set track_width   0.4
 set track_pitch   1.0
 set stub_width    0.3
-set pad_size      0.4
 set unit_margin   1.3
 set trunk_space   0.6
 set rail_width    2.0
 
 set rows        {}
-set pins        {}
+set stubs       {}
 set extblock    {}
 set commons     {VDD VSS PB NB CMC VNC}
 set trunk_pairs {
@@ -30,23 +29,12 @@ set trunk_pairs {
 }
 
 # ---------------------------------------------------------------------------
-# Painting helpers
+# Stubs
 # ---------------------------------------------------------------------------
-
-# A via gets pads of its own on both metals, because the contact type alone
-# leaves less than the 0.05 um of metal that V1.c1 asks around the cut.
-proc via {type x y} {
-    set metals {via1 {metal1 metal2} via2 {metal2 metal3}
-                via3 {metal3 metal4} via4 {metal4 metal5}}
-    foreach metal [dict get $metals $type] {
-        square $metal $x $y $::pad_size
-    }
-    square $type $x $y 0.26
-}
 
 # stub NET X Y CHANNEL: a Metal2 stub from (X, Y) to the net's track
 proc stub {net x y channel} {
-    lappend ::pins [list $net $x $y $channel]
+    lappend ::stubs [list $net $x $y $channel]
 }
 
 # ---------------------------------------------------------------------------
@@ -411,7 +399,7 @@ set miller_y [expr {$cursor - 50.0}]
 set cap_top [draw_miller -1.5 $miller_y -1 XRZA XCCA OUTN INP]
 draw_miller 1.5 $miller_y 1 XRZB XCCB OUTP INN
 set miller_nets {}
-foreach entry $pins {
+foreach entry $stubs {
     lassign $entry net x y channel
     if {$channel eq "miller.up" && $net ni $miller_nets} {lappend miller_nets $net}
 }
@@ -437,7 +425,7 @@ proc track_ys {channel net} {
 }
 
 set net_channels [dict create]
-foreach entry $pins {
+foreach entry $stubs {
     lassign $entry net x y channel
     dict lappend track_x $channel,$net $x
     if {![dict exists $net_channels $net] ||
@@ -487,7 +475,7 @@ if {[needs_trunk VNC]} {
 }
 
 # stubs
-foreach entry $pins {
+foreach entry $stubs {
     lassign $entry net x y channel
     set target [track_y $channel $net]
     riser $x $y $target $stub_width metal2
