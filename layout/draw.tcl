@@ -14,6 +14,7 @@ proc on_grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
+# rectangle on the grid
 proc rect {layer x1 y1 x2 y2} {
     set left   [on_grid [expr {min($x1, $x2)}]]
     set bottom [on_grid [expr {min($y1, $y2)}]]
@@ -171,6 +172,7 @@ proc crossing {x y h} {
 # Labels and ports
 # ---------------------------------------------------------------------------
 
+# label on metal
 proc probe {net layer x y {size 0}} {
     set half [expr {$size / 2.0}]
     box values [on_grid [expr {$x - $half}]]um [on_grid [expr {$y - $half}]]um \
@@ -178,6 +180,7 @@ proc probe {net layer x y {size 0}} {
     label $net c $layer
 }
 
+# labelled port
 proc pin {net layer x y {use ""} {size 0}} {
     probe $net $layer $x $y $size
     port make
@@ -190,7 +193,8 @@ proc pin {net layer x y {use ""} {size 0}} {
 
 # Both feedback blocks share one floorplan, mirrored about x = 0. Each block
 # gives its own values in a dictionary (plan) and places its own devices.
-# Every step returns the plan with the heights it drew added.
+# A wiring step returns the plan with the track and gate heights it drew,
+# which the later steps read.
 
 # error pair rows, ABBA with dummies
 proc pair_wiring {plan} {
