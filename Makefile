@@ -23,7 +23,7 @@ sim:
 # cells of two blocks may share names.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/$$(notdir $$*).tcl
+build/layout/%.gds: layout/$$(notdir $$*).tcl layout/draw.tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
