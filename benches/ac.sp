@@ -11,9 +11,15 @@ IBS  0 ibias  10u
 IINP 0 iinp   dc 25u  ac 0.5
 IINN 0 iinn   dc -25u ac -0.5
 
+.include $ROOT/benches/measure/nodeset.sp
+.include $ROOT/benches/measure/core_replica.sp
+
+.save v(vdd) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 .save v(outp) v(outn)
 
 .control
+.include $ROOT/benches/measure/op_check.sp
+
 ac dec 50 1k 1g
 
 * transimpedance in ohm, normalized at 10 kHz

@@ -14,17 +14,22 @@ VSUP supply 0     {vdd}
 IBS  0      ibias 10u
 
 * input with the tone in phase on both sides
-IINP 0      iinp  dc 25u  sin(25u  {tone_amp} {ftone})
-IINN 0      iinn  dc -25u sin(-25u {tone_amp} {ftone})
+IINP 0      iinp  dc 25u  sin(25u  {tone_amp} {ftone} {tone_delay})
+IINN 0      iinn  dc -25u sin(-25u {tone_amp} {ftone} {tone_delay})
 
 * mode, continuous unless the row sets chop
 .param   chop = 0
 .csparam chop = {chop}
 
-.save v(outp) v(outn) v(avg_out) @iinp[current]
+.include $ROOT/benches/measure/nodeset.sp
+.include $ROOT/benches/measure/core_replica.sp
+
+.save i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
+.save v(outp) v(outn) v(vdd) v(avg_out) @iinp[current]
 
 .control
 .include $ROOT/benches/measure/continuous.sp
+.include $ROOT/benches/measure/op_check.sp
 
 set tone_target    = 20u
 set tone_amplitude = 10u

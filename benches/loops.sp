@@ -5,7 +5,9 @@ ramsense loop stability
 
 * The top level is rebuilt here from its blocks, because the break sources
 * must sit in wires that are internal to ramsense and ramsense_amp. Keep it
-* in step with ramsense.spice and ramsense_amp.spice.
+* in step with ramsense.spice and ramsense_amp.spice. The wrappers keep the
+* instance names of the fixture (XDUT, XAMP), so the starting guesses and the
+* core replicas find the same nets as in every other bench.
 
 .include $ROOT/benches/board.sp
 
@@ -13,27 +15,40 @@ ramsense loop stability
 * Amplifier with its loops broken
 * ---------------------------------------------------------------------------
 
-* input stage, CMC1 broken between cmfb1 and the stage pull-downs
-XS1 vdd 0 iinp iinn midp midn pb nb cmc1_load ramsense_stage1
-XC1 vdd 0 midp midn vcm1 nb cmc1              ramsense_cmfb1
+* Each CMC wire leaves the amplifier twice, on the CMFB side (CMCn) and on
+* the stage side (CMCn_LOAD).
+.subckt loops_amp VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM CMC1 CMC1_LOAD CMC2 CMC2_LOAD
+XS1 VDD VSS INP INN MIDP MIDN PB NB CMC1_LOAD  ramsense_stage1
+XC1 VDD VSS MIDP MIDN VCM1 NB CMC1             ramsense_cmfb1
+XS2 VDD VSS MIDP MIDN OUTP OUTN PB NB CMC2_LOAD ramsense_stage2
+XC2 VDD VSS OUTP OUTN VOCM NB CMC2             ramsense_cmfb2
+.ends loops_amp
+
+* The outputs leave the top level twice, at the amplifier (OUTP, OUTN) and
+* at the feedback network (OUTP_LOAD, OUTN_LOAD).
+.subckt loops_top VDD VSS IINP IINN OUTP OUTN OUTP_LOAD OUTN_LOAD IBIAS CMC1 CMC1_LOAD CMC2 CMC2_LOAD
+XAMP  VDD VSS IINP IINN OUTP OUTN PB NB VCM1 VOCM CMC1 CMC1_LOAD CMC2 CMC2_LOAD loops_amp
+XFB   IINP IINN OUTP_LOAD OUTN_LOAD VSS                                          ramsense_feedback
+XBIAS VDD VSS IBIAS PB NB VCM1 VOCM                                              ramsense_bias
+.ends loops_top
+
+XDUT vdd 0 iinp iinn outp outn outp_load outn_load ibias cmc1 cmc1_load cmc2 cmc2_load loops_top
+
+* each CMC wire broken between its CMFB and the stage pull-downs
 vbreak_cmc1  cmc1_load  cmc1  dc 0 ac 0
 ibreak_cmc1  0          cmc1  dc 0 ac 0
-
-* output stage, CMC2 broken the same way
-XS2 vdd 0 midp midn outp outn pb nb cmc2_load ramsense_stage2
-XC2 vdd 0 outp outn vocm nb cmc2              ramsense_cmfb2
 vbreak_cmc2  cmc2_load  cmc2  dc 0 ac 0
 ibreak_cmc2  0          cmc2  dc 0 ac 0
 
 * Both feedback paths are broken. With one side left closed, the measured
 * return ratio is (T/2) / (1 + T/2) and never reaches 0 dB on a stable loop.
-XFB iinp iinn outp_load outn_load 0           ramsense_feedback
 vbreak_outp  outp_load  outp  dc 0 ac 0
 ibreak_outp  0          outp  dc 0 ac 0
 vbreak_outn  outn_load  outn  dc 0 ac 0
 ibreak_outn  0          outn  dc 0 ac 0
 
-XBIAS vdd 0 ibias pb nb vcm1 vocm             ramsense_bias
+.include $ROOT/benches/measure/nodeset.sp
+.include $ROOT/benches/measure/core_replica.sp
 
 * ---------------------------------------------------------------------------
 * Sources
@@ -46,6 +61,7 @@ IINP   0      iinp    dc 25u
 IINN   0      iinn    dc -25u
 
 .save v(vdd) v(iinp) v(iinn) v(outp) v(outn) v(cmc1) v(cmc2)
+.save i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 .save i(vbreak_outp) i(vbreak_outn) i(vbreak_cmc1) i(vbreak_cmc2)
 
 .control
@@ -54,11 +70,11 @@ IINN   0      iinn    dc -25u
 * Operating point
 * ---------------------------------------------------------------------------
 
-* Margins are only taken at a live operating point. Vod must lie within 10 %
-* of Rf x Idiff, with Rf read from its own voltage and current as in the tran
-* bench, and the output common mode within 0.1 V of 0.55 x VDD. A failed op
-* leaves the vectors missing, which reads as off.
-op
+* Margins are only taken at a live operating point: both cores alive and
+* the output common mode on its target, as in every bench that starts from
+* its operating point, and Vod within 10 % of Rf x Idiff, with Rf read from
+* its own voltage and current as in the tran bench.
+.include $ROOT/benches/measure/op_check.sp
 let op_iinp = @iinp[dc]
 let op_iinn = @iinn[dc]
 let op_rfp  = (v(iinp) - v(outn)) / (op_iinp - v(iinp) / 100k)

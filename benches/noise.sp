@@ -14,6 +14,7 @@ IBS  0 ibias  10u
 IINP 0 iinp   dc 0 ac 0.5
 IINN 0 iinn   dc 0 ac 0.5 180
 
+.include $ROOT/benches/measure/nodeset.sp
 .include $ROOT/benches/measure/core_replica.sp
 
 * lone resistors for the thermal noise check
@@ -25,13 +26,8 @@ IHIGH  0 high  dc 0 ac 1
 IIDEAL 0 ideal dc 0 ac 1
 
 .control
-* operating point
-* A failed operating point falls back to a transient one without notice, so
-* the cores are checked before any small-signal run uses it.
-op
+.include $ROOT/benches/measure/op_check.sp
 set op_plot = $curplot
-.include $ROOT/benches/measure/core_read.sp
-.include $ROOT/benches/measure/core.sp
 
 * output noise
 noise v(outp,outn) IINP lin 1 1meg 1meg

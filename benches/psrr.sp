@@ -15,10 +15,15 @@ IINN 0      iinn  -25u
 .param   chop = 0
 .csparam chop = {chop}
 
+.include $ROOT/benches/measure/nodeset.sp
+.include $ROOT/benches/measure/core_replica.sp
+
+.save i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 .save v(outp) v(outn) v(vdd)
 
 .control
 .include $ROOT/benches/measure/continuous.sp
+.include $ROOT/benches/measure/op_check.sp
 
 set ripple_freq = 1e6
 

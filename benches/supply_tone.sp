@@ -18,7 +18,7 @@ IINN 0      iinn  -25u
 * The tone starts at zero phase, which is the steady state of the die node.
 * A cosine start steps the die node and rings the pin model for about 200
 * periods.
-VTONE tone   0     dc 0 ac 1 sin(0 {tone_amp} {ftone})
+VTONE tone   0     dc 0 ac 1 sin(0 {tone_amp} {ftone} {tone_delay})
 RTONE tone   couple 50
 CTONE couple board  1n
 
@@ -26,10 +26,15 @@ CTONE couple board  1n
 .param   chop = 0
 .csparam chop = {chop}
 
+.include $ROOT/benches/measure/nodeset.sp
+.include $ROOT/benches/measure/core_replica.sp
+
+.save i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 .save v(outp) v(outn) v(vdd) v(avg_out)
 
 .control
 .include $ROOT/benches/measure/continuous.sp
+.include $ROOT/benches/measure/op_check.sp
 
 set tone_target = 0.2
 set tone_probe  = "v(vdd)"

@@ -11,12 +11,14 @@
 ERSUP  rsup  0 vdd 0 1
 
 * A gate net that the netlist lacks would float. The 1 Gohm ties hold such a
-* net at the supply, so its replica reads zero and the core guard fails the
-* run, while a real diode net loses about 2 nA.
+* net at a rail, so its replica reads zero and the guard fails the run, while
+* a real diode net loses about 2 nA. The loops bench breaks the CMC2 wire
+* outside the amplifier, so there the pull-down net is such a net.
 RRS1A  xdut.xamp.xs1.ta rsup 1g
 RRS1B  xdut.xamp.xs1.tb rsup 1g
 RRS2A  xdut.xamp.xs2.ta rsup 1g
 RRS2B  xdut.xamp.xs2.tb rsup 1g
+RRPG   xdut.xamp.cmc2   0    1g
 
 * stage-1 diodes M7A and M7B, one finger of four
 XRS1A  rd1a  xdut.xamp.xs1.ta rsup rsup sg13_hv_pmos w=13u   l=1u   ng=1

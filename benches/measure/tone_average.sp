@@ -3,12 +3,18 @@
 * ---------------------------------------------------------------------------
 
 * run length in tone periods
+* The tone source rests for the quiet periods, which are the reference
+* without the tone.
 .param tone_corner_ratio   = 25
+.param tone_quiet_periods  = 4
+.param tone_delay          = {tone_quiet_periods / ftone}
 * Settling lasts at least 40 periods and 100 ns. The closed loop settles
 * with a time constant near 15 ns, so a 2.4 GHz tone needs 240 periods.
 .param tone_settle_periods = {max(40, ceil(ftone * 100n))}
 .param tone_window_periods = 20
 .param tone_steps          = 64
+
+.csparam tone_quiet_periods  = {tone_quiet_periods}
 
 .csparam tone_freq           = {ftone}
 .csparam tone_settle_periods = {tone_settle_periods}
