@@ -72,6 +72,7 @@ set rlength 38.35
 set pitch   5.0
 set cunit   22.33
 set cgap    3.0
+set cap     [list w $cunit l $cunit]
 
 # resistor heads, from the generated cell
 set rhead   19.415
@@ -95,7 +96,7 @@ set yupper  [expr {$ylower + 2 * $coffset}]
 set ctop    [expr {$yupper + $cplate}]
 
 # tie ring
-set xring   31.1
+set xring   [expr {$coffset + $cplate + 5.0}]
 set yfloor  -22.1
 set yroof   [expr {$ctop + 1.5}]
 
@@ -167,10 +168,10 @@ foreach side {1 -1} {
 
 # XCFP (A) on the upper left and lower right, XCFN (B) on the other
 # diagonal. Bottom plates face the outputs and top plates the inputs.
-place CP1 cap_cmim [expr {-$coffset}] $yupper [list w $cunit l $cunit]
-place CN1 cap_cmim $coffset           $yupper [list w $cunit l $cunit]
-place CN2 cap_cmim [expr {-$coffset}] $ylower [list w $cunit l $cunit]
-place CP2 cap_cmim $coffset           $ylower [list w $cunit l $cunit]
+place CP1 cap_cmim [expr {-$coffset}] $yupper $cap
+place CN1 cap_cmim $coffset           $yupper $cap
+place CN2 cap_cmim [expr {-$coffset}] $ylower $cap
+place CP2 cap_cmim $coffset           $ylower $cap
 
 # top plate through TopMetal1 down to metal4 at (x, y)
 proc lead {x y} {
