@@ -106,20 +106,18 @@ set yroof   [expr {$ctop + 1.5}]
 
 # Units 1 to 8 put XRFP (A) and XRFN (B) on a common centroid, and every A
 # unit faces a B unit across the axis, so each side mirrors the other.
-set row {D A B B A B A A B D}
-for {set k 0} {$k < 10} {incr k} {
-    set x [expr {($k - 4.5) * $pitch}]
-    place R$k rppd $x 0 [list w $rwidth l $rlength nx 1 snake 0 bar 0 guard 0]
-}
-
 proc unit {k} {
     expr {($k - 4.5) * $::pitch}
+}
+
+for {set k 0} {$k < 10} {incr k} {
+    place R$k rppd [unit $k] 0 [list w $rwidth l $rlength nx 1 snake 0 bar 0 guard 0]
 }
 
 # metal2 from a head up to a track, with the via2 onto it
 proc lift {k y} {
     set x [unit $k]
-    rect metal2 [expr {$x - 0.3}] [expr {$::rhead}] [expr {$x + 0.3}] [expr {$y + $::htrack / 2.0}]
+    rect metal2 [expr {$x - 0.3}] $::rhead [expr {$x + 0.3}] [expr {$y + $::htrack / 2.0}]
     cut via2 $x $y 0.4 0.3
 }
 
