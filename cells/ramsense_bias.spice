@@ -17,8 +17,16 @@ XMPREF   PB    PB    VDD  VDD  sg13_hv_pmos w=15u l=2u  ng=1      $ 10 uA unit, 
 * RF bypass
 * Both diodes show about 13 kohm (1/gm) at 10 uA. At 100 MHz each 3 pF cap is
 * about 0.5 kohm, so the gate line holds its Vgs while the supply moves.
-XCPB     PB    VDD        cap_cmim     w=45u l=45u                $ 3.0 pF, bottom plate on VDD
-XCNB     NB    VSS        cap_cmim     w=45u l=45u                $ 3.0 pF, bottom plate on VSS
+* The kit's generator draws cap_cmim up to 30 um a side, so each capacitor
+* is four square units in parallel.
+XCPB1    PB    VDD        cap_cmim     w=22.4u l=22.4u            $ 3.1 pF in four units, bottom plate on VDD
+XCPB2    PB    VDD        cap_cmim     w=22.4u l=22.4u            $ 3.1 pF in four units
+XCPB3    PB    VDD        cap_cmim     w=22.4u l=22.4u            $ 3.1 pF in four units
+XCPB4    PB    VDD        cap_cmim     w=22.4u l=22.4u            $ 3.1 pF in four units
+XCNB1    NB    VSS        cap_cmim     w=22.4u l=22.4u            $ 3.1 pF in four units, bottom plate on VSS
+XCNB2    NB    VSS        cap_cmim     w=22.4u l=22.4u            $ 3.1 pF in four units
+XCNB3    NB    VSS        cap_cmim     w=22.4u l=22.4u            $ 3.1 pF in four units
+XCNB4    NB    VSS        cap_cmim     w=22.4u l=22.4u            $ 3.1 pF in four units
 
 * Reference divider
 * Twenty equal rhigh units (9 upper, 1 middle, 10 lower) set the taps at
@@ -49,10 +57,14 @@ XRL10    lower9  VSS     VSS  rhigh  w=1u l=11u                   $ same unit, s
 * series and 2 pF: about 290 kHz at tt, and 100 kHz to 1 MHz over every
 * resistor, capacitor and temperature corner. The taps feed gates only.
 XRFOCM   ocm_tap VOCM    VSS  rhigh  w=1u l=21u b=5               $ 195 kohm
-XCFOCM   VOCM    VSS          cap_cmim w=36.5u l=36.5u            $ 2.0 pF
+XCFOCM1  VOCM    VSS          cap_cmim w=18.1u l=18.1u            $ 2.0 pF in four units
+XCFOCM2  VOCM    VSS          cap_cmim w=18.1u l=18.1u            $ 2.0 pF in four units
+XCFOCM3  VOCM    VSS          cap_cmim w=18.1u l=18.1u            $ 2.0 pF in four units
+XCFOCM4  VOCM    VSS          cap_cmim w=18.1u l=18.1u            $ 2.0 pF in four units
 XRFCM1   cm1_tap VCM1    VSS  rhigh  w=1u l=21u b=5               $ 195 kohm
-XCFCM1   VCM1    VSS          cap_cmim w=36.5u l=36.5u            $ 2.0 pF
-
-.include wires/ramsense_bias.wires.spice
+XCFCM11  VCM1    VSS          cap_cmim w=18.1u l=18.1u            $ 2.0 pF in four units
+XCFCM12  VCM1    VSS          cap_cmim w=18.1u l=18.1u            $ 2.0 pF in four units
+XCFCM13  VCM1    VSS          cap_cmim w=18.1u l=18.1u            $ 2.0 pF in four units
+XCFCM14  VCM1    VSS          cap_cmim w=18.1u l=18.1u            $ 2.0 pF in four units
 
 .ends ramsense_bias
