@@ -12,7 +12,9 @@
 * with a time constant near 15 ns, so a 2.4 GHz tone needs 240 periods.
 .param tone_settle_periods = {max(40, ceil(ftone * 100n))}
 .param tone_window_periods = 20
-.param tone_steps          = 64
+* 32 points a period gave the shift of 64 within 5 % at tt, for both
+* supply-tone frequencies and the input tone (design notes, section 6).
+.param tone_steps          = 32
 
 .csparam tone_quiet_periods  = {tone_quiet_periods}
 
