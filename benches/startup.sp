@@ -21,7 +21,7 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 .include $ROOT/benches/measure/continuous.sp
 
 * The 10 ns step limit bounds the error of the settling instant.
-tran 5n 40u 0 10n
+tran 5n 25u 0 10n
 
 * probes
 .include $ROOT/benches/measure/core_read.sp
@@ -30,8 +30,8 @@ let output_n       = v(outn)
 let supply_voltage = v(supply)
 
 * settling against absolute targets
-let window_start   = 39u
-let window_stop    = 40u
+let window_start   = 24u
+let window_stop    = 25u
 .include $ROOT/benches/measure/core.sp
 .include $ROOT/benches/measure/settle.sp
 .endc
