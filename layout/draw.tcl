@@ -31,6 +31,12 @@ proc square {layer x y size} {
         [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# cut of width by height centred on (x, y)
+proc cut {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
 # horizontal wire centred on y
 proc track {y width x1 x2 {layer metal3}} {
     rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
@@ -57,6 +63,21 @@ proc stack {x y {size 0.4}} {
     foreach layer {metal1 metal2 metal3 via1 via2 via3} {
         square $layer $x $y $size
     }
+}
+
+# metal2 to metal4
+proc lift {x y {size 0.4}} {
+    foreach layer {metal2 metal3 via2 via3} {
+        square $layer $x $y $size
+    }
+}
+
+# metal4 to TopMetal1
+proc topstack {x y} {
+    square metal6 $x $y 2
+    square metal5 $x $y 1.2
+    square via5   $x $y 0.62
+    square via4   $x $y 0.4
 }
 
 # substrate or well tie strip
@@ -352,9 +373,7 @@ proc divider {plan} {
     riser 0 [expr {$sense_gate - 0.2}] [expr {$ycap + 0.2}]
     crossing 0 $rsense 0.4
     rect metal6 -3.3 [expr {$ycap - 1}] 3.3 [expr {$ycap + 1}]
-    rect metal5 -0.6 [expr {$ycap - 0.6}] 0.6 [expr {$ycap + 0.6}]
-    rect via5 -0.31 [expr {$ycap - 0.31}] 0.31 [expr {$ycap + 0.31}]
-    rect via4 -0.2 [expr {$ycap - 0.2}] 0.2 [expr {$ycap + 0.2}]
+    topstack 0 $ycap
 
     dict set plan rterm $rterm
     dict set plan rstrip $rstrip
