@@ -2,65 +2,12 @@
 # ramsense_feedback.tcl    Layout of the transimpedance feedback network
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set top ramsense_feedback
 load $top
 snap internal
 box 0 0 0 0
-
-# ---------------------------------------------------------------------------
-# Local procs
-# ---------------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Place a generated cell with its origin at (x, y).
-proc place {name device x y params} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$params
-    load [instance list celldef $name]
-    select top cell
-    lassign [box values] llx lly
-    load $::top
-    select cell $name
-    move to [expr {$x + $llx}]um [expr {$y + $lly}]um
-    select clear
-}
-
-# contact of width w and height h centred at (x, y)
-proc cut {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-proc track {y h x1 x2} {
-    rect metal3 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
-}
-
-proc riser {x y1 y2} {
-    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-}
-
-# via3 where a riser at x crosses a track at y of height h
-proc tie {x y h} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - $h / 2.0}] [expr {$x + 0.2}] [expr {$y + $h / 2.0}]
-}
-
-# substrate or well tie strip
-proc tap {kind x1 y1 x2 y2} {
-    rect metal1 $x1 $y1 $x2 $y2
-    rect ${kind}d $x1 $y1 $x2 $y2
-    rect ${kind}c [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-proc pin {name layer x y {use ""}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-    if {$use ne ""} {port use $use}
-}
 
 # ---------------------------------------------------------------------------
 # Floorplan
@@ -114,26 +61,26 @@ for {set k 0} {$k < 10} {incr k} {
     place R$k rppd [unit $k] 0 [list w $rwidth l $rlength nx 1 snake 0 bar 0 guard 0]
 }
 
-# metal2 from a head up to a track, with the via2 onto it
-proc lift {k y} {
+# metal2 from a top head up to a track, with the via2 onto it
+proc top_head {k y} {
     set x [unit $k]
     rect metal2 [expr {$x - 0.3}] $::rhead [expr {$x + 0.3}] [expr {$y + $::htrack / 2.0}]
     cut via2 $x $y 0.4 0.3
 }
 
 # via2 onto a bottom head
-proc drop {k} {
+proc bottom_head {k} {
     cut via2 [unit $k] [expr {-$::rhead}] 0.8 0.3
 }
 
 # bottom links, long ones on metal3 and short ones on metal2
 set ybottom [expr {-$rhead}]
 track $ybottom $rpad [unit 1] [unit 4]
-drop 1
-drop 4
+bottom_head 1
+bottom_head 4
 track $ybottom $rpad [unit 5] [unit 8]
-drop 5
-drop 8
+bottom_head 5
+bottom_head 8
 rect metal2 [unit 2] [expr {$ybottom - $rpad / 2.0}] [unit 3] [expr {$ybottom + $rpad / 2.0}]
 rect metal2 [unit 6] [expr {$ybottom - $rpad / 2.0}] [unit 7] [expr {$ybottom + $rpad / 2.0}]
 
@@ -141,17 +88,17 @@ rect metal2 [unit 6] [expr {$ybottom - $rpad / 2.0}] [unit 7] [expr {$ybottom + 
 # The two links cannot share a track, so XRFP takes the lower one. Both are
 # 10 um long.
 track $ylinkp 0.4 [expr {[unit 4] - 0.3}] [expr {[unit 6] + 0.3}]
-lift 4 $ylinkp
-lift 6 $ylinkp
+top_head 4 $ylinkp
+top_head 6 $ylinkp
 track $ylinkn 0.4 [expr {[unit 3] - 0.3}] [expr {[unit 5] + 0.3}]
-lift 3 $ylinkn
-lift 5 $ylinkn
+top_head 3 $ylinkn
+top_head 5 $ylinkn
 
 # ends of each side
-lift 1 $yiinp
-lift 7 $youtn
-lift 8 $yiinn
-lift 2 $youtp
+top_head 1 $yiinp
+top_head 7 $youtn
+top_head 8 $yiinn
+top_head 2 $youtp
 
 # dummies to the tie ring
 foreach side {1 -1} {
@@ -170,13 +117,6 @@ place CP1 cap_cmim [expr {-$coffset}] $yupper $cap
 place CN1 cap_cmim $coffset           $yupper $cap
 place CN2 cap_cmim [expr {-$coffset}] $ylower $cap
 place CP2 cap_cmim $coffset           $ylower $cap
-
-# top plate through TopMetal1 down to metal4 at (x, y)
-proc lead {x y} {
-    rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    cut via5 $x $y 0.62 0.62
-    cut via4 $x $y 0.4 0.4
-}
 
 # Upper units are led out of their outer side, lower units out of their
 # bottom side, each into two metal4 risers.
@@ -197,7 +137,7 @@ foreach {sign bottom_net top_net} {-1 outn iinp 1 outp iinn} {
     set inner [expr {$cx + $sign * 8}]
     rect metal6 [expr {min($inner, $xtop + $sign)}] [expr {$ytop - 1}] \
         [expr {max($inner, $xtop + $sign)}] [expr {$ytop + 1}]
-    lead $xtop $ytop
+    topstack $xtop $ytop
     riser $xtop [expr {[set y$top_net] - $htrack / 2.0}] [expr {$ytop + 0.2}]
     set risers($top_net) [list $xtop]
 }
@@ -214,7 +154,7 @@ foreach {sign bottom_net top_net} {-1 outp iinn 1 outn iinp} {
     lappend risers($bottom_net) $xbot
 
     rect metal6 [expr {$xtop - 1}] [expr {$ylead - 1}] [expr {$xtop + 1}] [expr {$ylower - 8}]
-    lead $xtop $ylead
+    topstack $xtop $ylead
     riser $xtop [expr {[set y$top_net] - $htrack / 2.0}] [expr {$ylead + 0.2}]
     lappend risers($top_net) $xtop
 }
@@ -230,7 +170,7 @@ foreach {net end} {iinp 1 outn 7 iinn 8 outp 2} {
     set xs [lsort -real [concat $risers($net) [unit $end]]]
     track $y $htrack [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
     foreach x $risers($net) {
-        tie $x $y $htrack
+        crossing $x $y $htrack
     }
 }
 
@@ -257,8 +197,5 @@ pin VSS  metal1 [expr {0.3 - $xring}] 0 ground
 # Output
 # ---------------------------------------------------------------------------
 
-gds write $top.gds
-
-# Magic leaves the resistor marker layers out of its GDS.
-exec tclsh [file join [file dirname [info script]] markers.tcl] $top.gds
+write_gds $top -markers
 quit -noprompt
