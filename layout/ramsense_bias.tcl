@@ -2,136 +2,16 @@
 # ramsense_bias.tcl    Layout of the bias mirrors and reference divider
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set top ramsense_bias
 load $top
 snap internal
 box 0 0 0 0
 
 # ---------------------------------------------------------------------------
-# Local procs
+# Capacitor blocks
 # ---------------------------------------------------------------------------
-
-# device geometry, keyed by instance name
-array set fet {}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Place a generated cell with its origin at (x, y).
-proc place {name device x y params} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$params
-    load [instance list celldef $name]
-    select top cell
-    lassign [box values] llx lly
-    load $::top
-    select cell $name
-    move to [expr {$x + $llx}]um [expr {$y + $lly}]um
-    select clear
-}
-
-# A MOS with its channel centred at (x, y). A gate contact on one side only
-# shifts the generated channel by 0.095 um, so the origin is moved to match.
-proc mos {name device x y w l nf side} {
-    set top [expr {$side ne "bottom"}]
-    set bottom [expr {$side ne "top"}]
-    set shift [expr {$top == $bottom ? 0 : ($top ? 0.095 : -0.095)}]
-    place $name $device $x [expr {$y + $shift}] \
-        [list w $w l $l nf $nf topc $top botc $bottom conn_gates 0 guard 0]
-    set ::fet($name) [list $x $y $w $l $nf]
-}
-
-# centre of source/drain stripe k (even stripes are drains)
-proc stripe {name k} {
-    lassign $::fet($name) x y w l nf
-    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
-}
-
-# via2 from stripe k onto the metal3 track at y of height h
-proc drop {name k y h} {
-    set x [stripe $name $k]
-    rect via2 [expr {$x - 0.1}] [expr {$y - $h / 2.0}] [expr {$x + 0.1}] [expr {$y + $h / 2.0}]
-}
-
-# metal1 bar over the gate contacts of devices first..last; returns its centre
-proc gatebus {first last side {left 1e9} {right -1e9}} {
-    lassign $::fet($first) x0 y w l
-    lassign $::fet($last) x1
-    set pad [expr {($l - 0.12) / 2 + ($l + 0.38) / 2 * ([lindex $::fet($first) 4] - 1)}]
-    set padr [expr {($l - 0.12) / 2 + ($l + 0.38) / 2 * ([lindex $::fet($last) 4] - 1)}]
-    set x1 [expr {max($x1 + $padr, $right)}]
-    set x0 [expr {min($x0 - $pad, $left)}]
-    if {$side eq "top"} {
-        set y0 [expr {$y + $w / 2.0 + 0.115}]
-    } else {
-        set y0 [expr {$y - $w / 2.0 - 0.615}]
-    }
-    rect metal1 $x0 $y0 $x1 [expr {$y0 + 0.5}]
-    return [expr {$y0 + 0.25}]
-}
-
-# dummy: gate, source and drain joined at the top contacts
-proc short {name} {
-    lassign $::fet($name) x y w l nf
-    rect metal1 [expr {[stripe $name 0] - 0.15}] [expr {$y + $w / 2.0 - 0.6}] \
-        [expr {[stripe $name $nf] + 0.15}] [expr {$y + $w / 2.0 + 0.325}]
-}
-
-proc track {y h x1 x2} {
-    rect metal3 $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
-}
-
-proc riser {x y1 y2} {
-    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-}
-
-# via3 where a riser at x crosses a track at y of height h
-proc tie {x y h} {
-    rect via3 [expr {$x - 0.2}] [expr {$y - $h / 2.0}] [expr {$x + 0.2}] [expr {$y + $h / 2.0}]
-}
-
-# metal1 to metal4
-proc stack {x y} {
-    foreach layer {metal1 metal2 metal3 via1 via2 via3} {
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
-# metal2 to metal4
-proc lift {x y} {
-    foreach layer {metal2 metal3 via2 via3} {
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
-# metal2 strap from a resistor head at (x, y1) to y2
-proc strap {x y1 y2} {
-    rect metal2 [expr {$x - 0.2}] [expr {min($y1, $y2)}] [expr {$x + 0.2}] [expr {max($y1, $y2)}]
-}
-
-# metal4 to metal6 (TopMetal1)
-proc topstack {x y} {
-    rect metal6 [expr {$x - 1}] [expr {$y - 1}] [expr {$x + 1}] [expr {$y + 1}]
-    rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    rect via4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-# substrate or well tie strip
-proc tap {kind x1 y1 x2 y2} {
-    rect metal1 $x1 $y1 $x2 $y2
-    rect ${kind}d $x1 $y1 $x2 $y2
-    rect ${kind}c [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-proc pin {name layer x y {use ""}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-    if {$use ne ""} {port use $use}
-}
 
 # Four cap_cmim units in a 2 x 2 block centred at (x, y). The bottom plates
 # share one Metal5 sheet, and a TopMetal1 cross joins the top plates over the
@@ -160,11 +40,6 @@ proc topexit {x y px py} {
     rect metal6 [expr {$x - 1.9}] [expr {min($y, $py) - 1}] [expr {$x + 1.9}] [expr {max($y, $py) + 1}]
     rect metal6 [expr {min($x, $px) - 1}] [expr {$py - 1}] [expr {max($x, $px) + 1}] [expr {$py + 1}]
     topstack $px $py
-}
-
-# via4 from a riser at x onto a bottom plate, in the gap between unit rows
-proc bottomtie {x y} {
-    rect via4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # ---------------------------------------------------------------------------
@@ -283,7 +158,7 @@ foreach side {top bottom} sign {1 -1} {
         set ytrack($side,$net) $y
         track $y 0.4 $low $high
         foreach x $ends($side,$net) {
-            strap $x [expr {$yrow + $sign * $rhalf}] [expr {$y + $sign * 0.2}]
+            riser $x [expr {$yrow + $sign * $rhalf}] [expr {$y + $sign * 0.2}] 0.4 metal2
             rect via2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
         }
     }
@@ -306,22 +181,22 @@ set fpad [expr {$yrow - $fhead + 0.19}]
 set flift [expr {$fpad - 1.7}]
 
 # ocm_tap
-strap [expr {$xfocm - 3.7}] $fpad [expr {$ytrack(bottom,ocm_tap) + 0.2}]
+riser [expr {$xfocm - 3.7}] $fpad [expr {$ytrack(bottom,ocm_tap) + 0.2}] 0.4 metal2
 rect via2 [expr {$xfocm - 3.8}] [expr {$ytrack(bottom,ocm_tap) - 0.2}] \
     [expr {$xfocm - 3.6}] [expr {$ytrack(bottom,ocm_tap) + 0.2}]
 
 # VOCM
-strap $xvocm $fpad [expr {$flift - 0.2}]
+riser $xvocm $fpad [expr {$flift - 0.2}] 0.4 metal2
 lift $xvocm $flift
 
 # cm1_tap
-strap $xcm1 $fpad [expr {$flift - 0.2}]
+riser $xcm1 $fpad [expr {$flift - 0.2}] 0.4 metal2
 lift $xcm1 $flift
 riser $xcm1 [expr {$flift - 0.2}] [expr {$ytrack(top,cm1_tap) + 0.2}]
-tie $xcm1 $ytrack(top,cm1_tap) 0.4
+crossing $xcm1 $ytrack(top,cm1_tap) 0.4
 
 # VCM1
-strap $xvcm1 $fpad [expr {$flift - 0.2}]
+riser $xvcm1 $fpad [expr {$flift - 0.2}] 0.4 metal2
 lift $xvcm1 $flift
 
 # ---------------------------------------------------------------------------
@@ -339,23 +214,23 @@ set vss_row [expr {$ynmos - 1.5}]
 
 # NB
 track $nb_row 0.4 [expr {[stripe MNREF 0] - 0.2}] [expr {$xnb + 0.2}]
-drop MNREF 0 $nb_row 0.4
-tie $xnb $nb_row 0.4
+stripe_via MNREF 0 $nb_row 0.4
+crossing $xnb $nb_row 0.4
 set nb_gate [gatebus MNREF MNCOPY top]
 rect metal1 [expr {$xnb - 0.2}] $nb_gate [expr {$xnb + 0.2}] [expr {$nb_gate + 1.2}]
 stack $xnb [expr {$nb_gate + 1.2}]
 
 # PB
 track $pb_row 0.4 [expr {[stripe MNCOPY 0] - 0.2}] [expr {$xpb + 0.2}]
-drop MNCOPY 0 $pb_row 0.4
-tie $xpb $pb_row 0.4
+stripe_via MNCOPY 0 $pb_row 0.4
+crossing $xpb $pb_row 0.4
 
 # VSS
 short DNL
 short DNR
 track $vss_row 0.4 [expr {[stripe DNL 0] - 0.2}] [expr {[stripe DNR 1] + 0.2}]
-foreach {name k} {DNL 0 DNL 1 MNREF 1 MNCOPY 1 DNR 0 DNR 1} {drop $name $k $vss_row 0.4}
-tie $xvssr $vss_row 0.4
+foreach {name k} {DNL 0 DNL 1 MNREF 1 MNCOPY 1 DNR 0 DNR 1} {stripe_via $name $k $vss_row 0.4}
+crossing $xvssr $vss_row 0.4
 
 # ---------------------------------------------------------------------------
 # PB diode in its own n-well
@@ -370,15 +245,15 @@ set vdd_pmos [expr {$ypmos - 3}]
 
 # PB
 track $pb_pmos 0.4 [expr {$xpb - 0.2}] [expr {[stripe MPREF 0] + 0.2}]
-drop MPREF 0 $pb_pmos 0.4
-tie $xpb $pb_pmos 0.4
+stripe_via MPREF 0 $pb_pmos 0.4
+crossing $xpb $pb_pmos 0.4
 set pb_gate [gatebus MPREF MPREF top [expr {$xpb - 0.2}]]
 stack $xpb $pb_gate
 
 # VDD
 track $vdd_pmos 0.4 [expr {$xvdd - 0.2}] [expr {[stripe MPREF 1] + 0.2}]
-drop MPREF 1 $vdd_pmos 0.4
-tie $xvdd $vdd_pmos 0.4
+stripe_via MPREF 1 $vdd_pmos 0.4
+crossing $xvdd $vdd_pmos 0.4
 stack $xvdd [expr {$ypmos + 9.5}]
 
 # ---------------------------------------------------------------------------
@@ -391,15 +266,15 @@ set shead 3.24
 set nb_strap [expr {$ystrap - $shead - 1.4}]
 
 # IBIAS
-strap $xibias [expr {$ystrap + $shead}] [expr {$ystrap + $shead + 1.3}]
+riser $xibias [expr {$ystrap + $shead}] [expr {$ystrap + $shead + 1.3}] 0.4 metal2
 lift $xibias [expr {$ystrap + $shead + 1.3}]
 riser $xibias [expr {$ystrap + $shead + 1.1}] [expr {$ystrap + $shead + 4}]
 
 # NB
-strap $xibias [expr {$ystrap - $shead}] [expr {$nb_strap - 0.2}]
+riser $xibias [expr {$ystrap - $shead}] [expr {$nb_strap - 0.2}] 0.4 metal2
 lift $xibias $nb_strap
 track $nb_strap 0.4 [expr {$xibias - 0.2}] [expr {$xnb + 0.2}]
-tie $xnb $nb_strap 0.4
+crossing $xnb $nb_strap 0.4
 
 # ---------------------------------------------------------------------------
 # Capacitors
@@ -426,10 +301,10 @@ topexit -26 $yfilter $xvocm $ygap3
 topexit  26 $yfilter $xvcm1 $ygap3
 
 # bottom plates
-bottomtie $xvdd  $ybypass
-bottomtie $xvss  $ybypass
-bottomtie $xvss  $yfilter
-bottomtie $xvssr $yfilter
+square via4 $xvdd $ybypass 0.4
+square via4 $xvss $ybypass 0.4
+square via4 $xvss $yfilter 0.4
+square via4 $xvssr $yfilter 0.4
 
 # ---------------------------------------------------------------------------
 # Risers and supplies
@@ -442,7 +317,7 @@ riser $xvcm1 [expr {$flift - 0.2}] [expr {$ygap3 + 0.2}]
 
 # VDD
 riser $xvdd [expr {$vdd_pmos - 0.2}] [expr {$ybypass + 0.2}]
-tie $xvdd $ytrack(top,VDD) 0.4
+crossing $xvdd $ytrack(top,VDD) 0.4
 
 # VSS
 tap ps -50 [expr {$ytap - 0.3}] 52 [expr {$ytap + 0.3}]
@@ -450,8 +325,8 @@ riser $xvss [expr {$ytap - 0.3}] [expr {$yfilter + 0.2}]
 riser $xvssr [expr {$ytap - 0.3}] [expr {$yfilter + 0.2}]
 stack $xvss $ytap
 stack $xvssr $ytap
-tie $xvss $ytrack(top,VSS) 0.4
-tie $xvss $ytrack(bottom,VSS) 0.4
+crossing $xvss $ytrack(top,VSS) 0.4
+crossing $xvss $ytrack(bottom,VSS) 0.4
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -469,8 +344,5 @@ pin VOCM  metal4 $xvocm 12
 # Output
 # ---------------------------------------------------------------------------
 
-gds write $top.gds
-
-# Magic leaves the resistor marker layers out of its GDS.
-exec tclsh [file join [file dirname [info script]] markers.tcl] $top.gds
+write_gds $top -markers
 quit -noprompt
