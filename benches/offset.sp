@@ -34,18 +34,6 @@ let window_stop  = 20u
 .include $ROOT/benches/measure/core.sp
 .include $ROOT/benches/measure/core_offset.sp
 
-* Rf mismatch term
-* Each Rf carries the input common-mode current into its 100 kohm mirror
-* model, so I_cm x (Rf_n - Rf_p) reaches Vod whatever the amplifier does.
-meas tran offset_iinp avg v(iinp) from=$&window_start to=$&window_stop
-meas tran offset_iinn avg v(iinn) from=$&window_start to=$&window_stop
-meas tran offset_outp avg v(outp) from=$&window_start to=$&window_stop
-meas tran offset_outn avg v(outn) from=$&window_start to=$&window_stop
-let rf_current_p = offset_iinp / 100k
-let rf_current_n = offset_iinn / 100k
-let rf_p         = (offset_outn - offset_iinp) / rf_current_p
-let rf_n         = (offset_outp - offset_iinn) / rf_current_n
-let rf_term_mv   = 1e3 * (rf_current_p + rf_current_n) / 2 * (rf_n - rf_p)
-echo "rf_term_mv = $&rf_term_mv"
+.include $ROOT/benches/measure/rf_term.sp
 .endc
 .end

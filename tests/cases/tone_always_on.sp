@@ -1,6 +1,6 @@
-tone measurement, tone on in both runs
+tone measurement, tone on from the start
 * ---------------------------------------------------------------------------
-* tone_always_on.sp    Tone amplitude fixed in both runs
+* tone_always_on.sp    Tone on before its start, fixed amplitude
 * ---------------------------------------------------------------------------
 * expect: fail shift_mv
 

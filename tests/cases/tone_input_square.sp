@@ -11,8 +11,8 @@ tone measurement, square-law input tone
 .include $ROOT/benches/measure/tone_average.sp
 
 * inputs with the tone in phase, 1 kohm each
-IINP  0    iinp   dc 25u  sin(25u  {tone_amp} {ftone})
-IINN  0    iinn   dc -25u sin(-25u {tone_amp} {ftone})
+IINP  0    iinp   dc 25u  sin(25u  {tone_amp} {ftone} {tone_delay})
+IINN  0    iinn   dc -25u sin(-25u {tone_amp} {ftone} {tone_delay})
 RINP  iinp 0      1k
 RINN  iinn 0      1k
 

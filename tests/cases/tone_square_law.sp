@@ -19,7 +19,7 @@ RPIN  pin    vdd    0.2
 CDIE  vdd    0      20p
 
 * tone path
-VTONE tone   0      dc 0 ac 1 sin(0 {tone_amp} {ftone})
+VTONE tone   0      dc 0 ac 1 sin(0 {tone_amp} {ftone} {tone_delay})
 RTONE tone   couple 50
 CTONE couple board  1n
 
