@@ -48,6 +48,11 @@ proc deck::compose {name source args} {
         if {$line ne $before} {
             incr mapped
         }
+        # op_check.sp would quit on the model, which has no cores, and nodeset.sp seeds nets it lacks
+        if {[dict get $options -model]
+                && [regexp {^\.include \$ROOT/benches/measure/(op_check|nodeset)\.sp\s*$} $line]} {
+            continue
+        }
         if {[dict get $options -model]
                 && [regexp {^\.include \$ROOT/benches/fixture\.sp\s*$} $line]} {
             lappend out {.include $ROOT/model/fixture.sp} ".include [dict get $options -params]"
