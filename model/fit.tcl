@@ -195,6 +195,25 @@ proc fit::output_factor {a0 rf rin} {
     return [expr {1.0 / $a0 + $rin / ($rin + $rf)}]
 }
 
+# Sample standard deviation of the offsets, with the sign of their mean.
+proc fit::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "$count offset samples, at least two needed"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [expr {$mean < 0 ? -$sigma : $sigma}]
+}
+
 # Squared magnitude of a unity-peak band-pass at f.
 proc fit::band_gain {f centre q} {
     set x [expr {double($f) / $centre}]
