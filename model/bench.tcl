@@ -23,6 +23,9 @@ set mirror_r     100e3
 set mirror_c     2e-12
 set bias_current 10e-6
 
+# fixed-seed mismatch samples of the offset
+set offset_seeds {1 2 3 4 5 6 7 8 9 10}
+
 # tone run whose model shift must come back within this share
 set check_tone      100e6
 set check_tolerance 0.1
@@ -97,17 +100,29 @@ if {[catch {fit::open_loop $gain $beta} open_loop]} {
 dict with open_loop {}
 
 # ---------------------------------------------------------------------------
-# Compression
+# Compression, supply and bias current
 # ---------------------------------------------------------------------------
 
 # The solver tolerances are tightened, because the amplifier input moves
-# by tens of microvolts over full scale.
+# by tens of microvolts over full scale. The supply and bias pin are read
+# from the checked operating point at zero input, ahead of the sweep.
 deck::compose dc_transfer benches/dc.sp -head {
     ".options reltol=1e-7 vntol=1e-10 abstol=1e-15"
+    ".save i(vsup) v(ibias)"
 } -tail {
     "wrdata dc_transfer.data v(outp) v(outn) v(iinp) v(iinn)"
+    "setplot op1"
+    "let model_supply = i(vsup)"
+    "let model_bias = v(ibias)"
+    "echo \"model_supply = $&model_supply\""
+    "echo \"model_bias = $&model_bias\""
 }
-deck::simulate dc_transfer {zt_err_pct}
+set values [deck::simulate dc_transfer {zt_err_pct model_supply model_bias}]
+set idd    [expr {-[dict get $values model_supply]}]
+set rbias  [expr {[dict get $values model_bias] / $bias_current}]
+if {$idd <= 0 || $rbias <= 0} {
+    deck::fail "supply current $idd A or bias pin $rbias ohm out of range"
+}
 if {[catch {fit::read_table dc_transfer.data 8} rows]} {
     deck::fail $rows
 }
@@ -122,24 +137,34 @@ if {[catch {fit::compression $sweep $a0 $full_scale} vsat]} {
 }
 
 # ---------------------------------------------------------------------------
-# Offset, supply and bias current
+# Offset
 # ---------------------------------------------------------------------------
 
-deck::compose offset benches/offset.sp -head {".save i(vsup) v(ibias)"} -tail {
-    "meas tran model_supply avg i(vsup) from=$&window_start to=$&window_stop"
-    "meas tran model_bias avg v(ibias) from=$&window_start to=$&window_stop"
-    "echo \"model_vod = $&offset_vod_mean\""
-    "echo \"model_supply = $&model_supply\""
-    "echo \"model_bias = $&model_bias\""
-}
-set values [deck::simulate offset {vos_mv model_vod model_supply model_bias}]
+# Each sample is the checked operating point of the dc deck at zero input,
+# drawn with the kit's mismatch sections, and referred to the input through
+# the closed loop.
 set factor [fit::output_factor $a0 $rf $mirror_r]
-set vos    [expr {[dict get $values model_vod] * $factor}]
-set idd    [expr {-[dict get $values model_supply]}]
-set rbias  [expr {[dict get $values model_bias] / $bias_current}]
-if {$idd <= 0 || $rbias <= 0} {
-    deck::fail "supply current $idd A or bias pin $rbias ohm out of range"
+set operating_point {{dc IMIR -50u 50u 5u} {} {.include $ROOT/benches/measure/zt.sp} {}}
+set offsets {}
+foreach seed $offset_seeds {
+    set name offset_$seed
+    deck::sample_header $seed $name.spice
+    deck::compose $name benches/dc.sp -header [file join [pwd] $name.spice] \
+        -map $operating_point -tail {
+        "let model_vod = v(outp) - v(outn)"
+        "echo \"model_vod = $&model_vod\""
+    }
+    set values [deck::simulate $name {model_vod}]
+    lappend offsets [expr {[dict get $values model_vod] * $factor}]
 }
+if {[catch {fit::spread $offsets} vos]} {
+    deck::fail $vos
+}
+set sum 0.0
+foreach offset $offsets {
+    set sum [expr {$sum + $offset}]
+}
+set vos_mean [expr {$sum / [llength $offsets]}]
 
 # ---------------------------------------------------------------------------
 # Rectification
@@ -219,6 +244,7 @@ deck::report gbw_mhz      [expr {$a0 * $fp1 / 1e6}]
 deck::report fc_mhz       [expr {$fc / 1e6}]
 deck::report vsat_v       $vsat
 deck::report vos_mv       [expr {$vos * 1e3}]
+deck::report vos_mean_mv  [expr {$vos_mean * 1e3}]
 deck::report cin_ff       [expr {$cin * 1e15}]
 deck::report rf_kohm      [expr {$rf / 1e3}]
 deck::report cf_pf        [expr {$cf * 1e12}]

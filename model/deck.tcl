@@ -24,17 +24,18 @@ proc deck::fail {message} {
 # model's, loads the model and reads the fitted parameters (by default both
 # from the current folder). Lines in tail go in ahead of .endc, lines in
 # head ahead of the deck's own, and -map is a string map on every line.
+# -header names a model header in place of the corner's.
 proc deck::compose {name source args} {
     variable root
     variable header
     variable netlist
-    set options [dict merge [list -model 0 -head {} -tail {} -map {} \
+    set options [dict merge [list -model 0 -head {} -tail {} -map {} -header $header \
         -params [file join [pwd] params.spice] -osdi [file join [pwd] ramsense.osdi]] $args]
     set channel [open [file join $root $source]]
     set lines [split [read $channel] "\n"]
     close $channel
 
-    set out [list [lindex $lines 0] ".include $header"]
+    set out [list [lindex $lines 0] ".include [dict get $options -header]"]
     if {![dict get $options -model]} {
         lappend out ".include $netlist"
     }
@@ -78,6 +79,35 @@ proc deck::compose {name source args} {
         deck::fail "$source includes no fixture to swap"
     }
     set channel [open $name.sp w]
+    puts $channel [join $out "\n"]
+    close $channel
+}
+
+# Writes a copy of the corner's header that draws mismatch sample seed, with
+# the kit's mismatch section in place of each corner section that has one.
+proc deck::sample_header {seed path} {
+    variable header
+    set channel [open $header]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set out {}
+    set swapped 0
+    set seeded 0
+    foreach line $lines {
+        set line [string trimright $line]
+        if {[regexp {^\.lib\s+\S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+\S+$} $line]} {
+            append line _mismatch
+            incr swapped
+        }
+        if {[regsub {^(\.option\s.*\mseed=)[0-9]+} $line "\\1$seed" line]} {
+            incr seeded
+        }
+        lappend out $line
+    }
+    if {$swapped != 5 || $seeded != 1} {
+        deck::fail "$header: no mismatch sample can be drawn from it"
+    }
+    set channel [open $path w]
     puts $channel [join $out "\n"]
     close $channel
 }
