@@ -50,6 +50,29 @@ VFBIN fbinn  0      dc {0.5 * vdd}  ac -0.5
 VFBOP fboutp 0      dc {0.55 * vdd}
 VFBON fboutn 0      dc {0.55 * vdd}
 
+* ---------------------------------------------------------------------------
+* Starting guesses
+* ---------------------------------------------------------------------------
+
+* The guesses of benches/measure/nodeset.sp on this deck's own nets. Without
+* them both operating points fall back to gmin stepping.
+.nodeset v(outp)={0.55*vdd}  v(outn)={0.55*vdd}  v(inp)={0.5*vdd}  v(inn)={0.5*vdd}
+.nodeset v(iinp)={0.5*vdd}  v(iinn)={0.5*vdd}
+.nodeset v(vcm1)={0.5*vdd}  v(vocm)={0.55*vdd}  v(pb)={vdd-0.94}  v(nb)=0.87
+.nodeset v(midp)={0.49*vdd}  v(midn)={0.49*vdd}
+.nodeset v(xs1.ta)={vdd-0.85}  v(xs1.tb)={vdd-0.85}
+.nodeset v(xs1.ba)=0.78  v(xs1.bb)=0.78  v(xs1.dp)={0.5*vdd-0.98}  v(xs1.dn)={0.5*vdd-0.98}
+.nodeset v(xs1.sa)={0.5*vdd-0.18}  v(xs1.sb)={0.5*vdd-0.18}
+.nodeset v(xs1.up)={0.5*vdd+0.85}  v(xs1.un)={0.5*vdd+0.85}
+.nodeset v(xs2.ta)={vdd-0.81}  v(xs2.tb)={vdd-0.81}
+.nodeset v(xs2.ba)=0.78  v(xs2.bb)=0.78  v(xs2.dp)={0.49*vdd-0.97}  v(xs2.dn)={0.49*vdd-0.97}
+.nodeset v(xs2.sa)={0.49*vdd-0.18}  v(xs2.sb)={0.49*vdd-0.18}
+.nodeset v(xs2.up)={0.49*vdd+0.85}  v(xs2.un)={0.49*vdd+0.85}
+.nodeset v(xs2.ya)=0.39  v(xs2.yb)=0.39  v(xs2.za)=0.41  v(xs2.zb)=0.41
+.nodeset v(xs2.vnc)=1.21
+.nodeset v(xc1.side)={vdd-0.91}  v(xc1.ref)={vdd-1.01}  v(xc1.tail)={0.5*vdd-0.85}
+.nodeset v(xc2.side)={vdd-0.97}  v(xc2.ref)={vdd-0.98}  v(xc2.tail)={0.55*vdd-0.87}
+
 .save v(inp) v(inn) v(outp) v(outn) v(vdd) v(ibias)
 .save v(fbinp) i(vdrp) i(vsup) i(vfbip) i(vfbon)
 
