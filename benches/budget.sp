@@ -15,13 +15,17 @@ IINP 0 iinp   dc 50u
 IINN 0 iinn   dc -50u
 
 * lone kit resistors and capacitors of the Rf, Rz, Cc and Cf sizes, read at
-* the corner
-XRFTEST rf 0 0 rppd w=2u l=77.2u b=0
+* the corner, Rf and Cf as their drawn units
+XRFTEST1 rf  rf1 0 rppd w=4u l=38.35u b=0
+XRFTEST2 rf1 rf2 0 rppd w=4u l=38.35u b=0
+XRFTEST3 rf2 rf3 0 rppd w=4u l=38.35u b=0
+XRFTEST4 rf3 0   0 rppd w=4u l=38.35u b=0
 XRZTEST rz 0 0 rppd w=2u l=9.8u b=0
 IRFTEST 0 rf dc 10u
 IRZTEST 0 rz dc 10u
 XCCTEST cc 0 cap_cmim w=36.5u l=36.5u
-XCFTEST cf 0 cap_cmim w=31.6u l=31.6u
+XCFTEST1 cf 0 cap_cmim w=22.33u l=22.33u
+XCFTEST2 cf 0 cap_cmim w=22.33u l=22.33u
 ICCTEST 0 cc dc 0 ac 1
 ICFTEST 0 cf dc 0 ac 1
 RCCTEST cc 0 1g

@@ -18,7 +18,7 @@ IINN 0 iinn   dc 0 ac 0.5 180
 .include $ROOT/benches/measure/core_replica.sp
 
 * lone resistors for the thermal noise check
-XRPPD  ppd   0 0 rppd  w=2u l=77.2u b=0
+XRPPD  ppd   0 0 rppd  w=4u l=38.35u b=0
 XRHIGH high  0 0 rhigh w=1u l=11u
 RIDEAL ideal 0   10k
 IPPD   0 ppd   dc 0 ac 1
