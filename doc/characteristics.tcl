@@ -92,14 +92,18 @@ proc read_values {path} {
     return $values
 }
 
+# A count such as the logic's failures has no unit.
 proc limit_text {row} {
-    set unit [dict get $row unit]
+    set unit ""
+    if {[dict exists $row unit]} {
+        set unit " [dict get $row unit]"
+    }
     set parts {}
     if {[dict exists $row min]} {
-        lappend parts "≥ [dict get $row min] $unit"
+        lappend parts "≥ [dict get $row min]$unit"
     }
     if {[dict exists $row max]} {
-        lappend parts "≤ [dict get $row max] $unit"
+        lappend parts "≤ [dict get $row max]$unit"
     }
     return [join $parts ", "]
 }

@@ -6,7 +6,9 @@ ramsense design review record
 ===========
 
 The failing cases below were found in the plan before design work began,
-and in a second reading of the plan against the specification. The table
+in a second reading of the plan against the specification, and in a third
+reading of the plan for the chopper-stabilised mode (R13 to R17). The rows
+L1 to L6 were met while the blocks were drawn. The table
 holds every case that held for the plan, its severity, the fix that was
 built, and the bench or test that covers it. Benches are named as in
 signoff/ramsense.toml.
@@ -128,6 +130,58 @@ signoff/ramsense.toml.
        A crossing that fails becomes a corner of signoff/ramsense.toml.
      - make crossings and its record doc/records/crossings.csv. Every row
        was met at all 18 crossings on the schematic, so no corner was added.
+   * - R13
+     - The chopped benches, run as the continuous tone benches were, cost
+       more than 600 CPU-minutes, which CI on two cores cannot finish in two
+       hours.
+     - blocker
+     - A measured table of runs × points × ms a point is kept for every
+       bench, and today's CI was brought to 46 CPU-minutes by that table
+       (one transient a tone case at 32 points a period, shorter tran, slew,
+       startup and model runs, operating points without fallbacks). The
+       chopped rows get their share of the 150 CPU-minutes before their
+       benches are written.
+     - section 7 of the design notes against the CPU time that .ci/run
+       prints. The chopped benches' share is open until they are built.
+   * - R14
+     - The null loop gain a sample scales with 1/fCLK and with the charge
+       sharing of the hold, so at the low end of a wide clock range the
+       loop toggles.
+     - major
+     - CLK is held to 24 to 40 MHz and g, charge sharing included, to 0.3
+       to 1.0 over the corners and that range. Not built yet.
+     - nullstep at every corner in CI and at 24 and 40 MHz at the corners of
+       highest and lowest g in the crossings record. Pending
+       (stability_null, ramsense_null_loop).
+   * - R15
+     - A single null pair pushes half its tail into each stage-1 output as
+       common-mode current, which takes CMFB1's range and steps the common
+       mode at every EN edge.
+     - major
+     - A common-mode-neutral null port of complementary pairs with equal
+       tails, sized from Gm1 at ff_cold. Not built yet.
+     - the chopped offset bench, which prints CMFB1's side current and needs
+       5 to 15 uA in every sample. Pending (offset_chopped, ramsense_null).
+   * - R16
+     - The Rf pair's mismatch puts I_cm × (Rf_n − Rf_p) on the output, which
+       the null cannot see, at 0.31 mV sigma for the first Rf.
+     - major
+     - Rf is drawn at four times the area as interdigitated rppd units with
+       dummies (doc/feedback_layout.rst). The term fell from 0.30 to
+       0.12 mV rms and from 0.71 to 0.32 mV worst over the 30 samples, and
+       ac and loops were rerun with the drawn block.
+     - offset at chop = 0 prints the term of each sample (section 8 of the
+       design notes). offset at chop = 1 over 30 samples is pending
+       (offset_chopped).
+   * - R17
+     - A clock that stops inside a demodulator window lets the integrator
+       rail, and the restart samples the railed value into the null.
+     - minor
+     - A clock watchdog forces EN low after about four periods without an
+       edge, Cint is clamped to the null port's range, and the hold uses
+       T-switches. Not built yet.
+     - the clockstop bench, a 5 us stop inside a window, abs(Vod) at most
+       12 mV throughout. Pending (ramsense_watchdog, ramsense_null_loop).
    * - L1
      - Magic writes rppd and rhigh without the EXTBlock marker, and rhigh
        without nSD, so LVS of a drawn block finds no resistor and reads the
@@ -153,4 +207,26 @@ signoff/ramsense.toml.
      - Each stripe is drawn 0.59 um longer, and both blocks extract at
        exactly the schematic's l.
      - LVS size comparison (within 1 %) of the CMFB configurations.
-
+   * - L4
+     - The kit's Magic generator cuts a cap_cmim side above 30 um to 30 um,
+       so a larger capacitor is drawn smaller than its schematic.
+     - major
+     - Every capacitor of the feedback and bias blocks is split into square
+       units under 30 um a side (22.33 um for Cf).
+     - LVS size comparison of signoff/ramsense_feedback.toml and
+       ramsense_bias.toml.
+   * - L5
+     - The kit's first cap_cmim node is the top plate, so a Cf listed from
+       output to input puts the top plate on the output.
+     - minor
+     - Each Cf unit is listed from its input, and the Metal5 bottom plates
+       sit on the outputs.
+     - no test. The port table of the feedback layout note lists the plate
+       on each port.
+   * - L6
+     - A TopMetal1 strip 0.2 um from the MIM edge of two capacitor units
+       breaks MIM.e and TM1.b.
+     - minor
+     - The strip between the bias capacitor units is as wide as the
+       TopMetal1 cross and overlaps both units.
+     - DRC of signoff/ramsense_bias.toml.

@@ -166,10 +166,11 @@ Seed        Vod (mV)            Input (mV)
 The mean is 0.870 mV and vos = 3.826 mV (vos_mv and vos_mean_mv of the
 bench). The corner run without mismatch, which the bench used before, gave
 −6e-8 mV at tt (commit 67107c5), which is numerical rest alone. The input column is Vod times 0.9093, the output
-factor of the same run. The same seeds in the offset row of sign-off gave
-magnitudes within 0.46 mV of the Vod column, from a 20 us power-up
-transient, on the netlist of commit 7a46845 with the bias and feedback
-blocks as schematics (offset_samples.csv of the records).
+factor of the same run. The same seeds in the offset row of
+`signoff run signoff/ramsense.toml` at commit cf39337, whose netlist is
+that of commit db88f0d, gave the magnitudes of the Vod column to the digits
+printed, from the offset bench's power-up transient
+(doc/records/offset_samples.csv).
 
 A user scales vos to the case at hand. A k-sigma worst case is k × vos with
 the sign of the case (3 × 3.83 mV = 11.5 mV at tt), and a random part
