@@ -97,7 +97,7 @@ plot records . "offset_samples.csv" using 1:2 with boxes title "offset", \
 # ---------------------------------------------------------------------------
 
 set output pictures . "step.png"
-set title "Full-scale steps at tt: -100 uA at 20 us (fall) and +100 uA at 23 us (rise)"
+set title "Full-scale steps at tt: -100 uA at 1 us (fall) and +100 uA at 4 us (rise)"
 set label 1 "Source: " . run_of("step.csv")
 set xrange [-50:350]
 set yrange [-1.3:1.3]

@@ -449,14 +449,14 @@ foreach view {transistor model} {
     set kept {}
     foreach row [fit::read_table step_$view.data 4] {
         lassign $row t outp - outn
-        if {$t >= 19.9e-6} {
+        if {$t >= 0.9e-6} {
             lappend kept [list $t [expr {$outp - $outn}]]
         }
     }
     dict set curves $view $kept
 }
 set rows {}
-foreach {edge start} {fall 20e-6 rise 23e-6} {
+foreach {edge start} {fall 1e-6 rise 4e-6} {
     for {set i -10} {$i <= 70} {incr i} {
         set t [expr {$start + $i * 5e-9}]
         lappend rows [list $edge [expr {$i * 5}] \
