@@ -31,7 +31,7 @@ set amplitudes        {0.05 0.1 0.2 0.4 0.6}
 set spot_amplitudes   {0.1 0.4}
 
 # Agreement of a spot check: tone shifts of one sign within a factor of 2,
-# or both under the floor; outputs within 1 mV (0.1 % of full scale).
+# or both under the floor; outputs within 1 mV (0.1 % of full scale), each from its value at zero input.
 set tone_ratio  2.0
 set tone_floor  1e-7
 set output_band 1e-3
@@ -217,7 +217,8 @@ proc write_summary {} {
     # spot checks
     lappend lines "" "The spot checks of each record are counted below, met when the model" \
         "lies within a factor of 2 of the transistors (tone shifts) or within 1 mV" \
-        "(linearity), as the records define it." "" \
+        "counted from the output at zero input (linearity), as the records define" \
+        "it." "" \
         ".. list-table:: Spot checks at points the fit did not use" \
         "   :header-rows: 1" "" \
         "   * - Record" "     - Met" "     - Missed" "     - Missed at"
@@ -383,7 +384,9 @@ write_csv tone_amplitude.csv {corner ftone_hz tone_vpp fitted model_mv transisto
 
 # The transistor sweep is the one the fit read. Only zero and both ends of
 # it entered the fit. Each curve's deviation is taken from the line through
-# its own ends.
+# its own ends. The model carries one sigma of mismatch offset, which the
+# corner transistors do not, so each output is compared from its own value
+# at zero input.
 set rows {}
 foreach corner $corners {
     enter $corner
@@ -415,12 +418,23 @@ foreach corner $corners {
         }
         dict set curves $view $curve
     }
+    set zero {}
+    foreach m [dict get $curves model] t [dict get $curves transistor] {
+        if {abs([lindex $m 0]) < 1e-9} {
+            set zero [list [lindex $m 1] [lindex $t 1]]
+        }
+    }
+    if {$zero eq {}} {
+        deck::fail "linearity sweep at $corner has no point at zero input"
+    }
+    lassign $zero model_zero transistor_zero
     foreach m [dict get $curves model] t [dict get $curves transistor] {
         lassign $m current model_vod model_dev
         lassign $t - transistor_vod transistor_dev
         set ua [format %.0f [expr {$current * 1e6}]]
         set fitted [expr {$ua in {-100 0 100} ? "yes" : "no"}]
-        set agreement [expr {abs($model_vod - $transistor_vod) <= $output_band ? "met" : "missed"}]
+        set error [expr {($model_vod - $model_zero) - ($transistor_vod - $transistor_zero)}]
+        set agreement [expr {abs($error) <= $output_band ? "met" : "missed"}]
         lappend rows [list $corner $ua $fitted [format %.6f $model_vod] [format %.6f $transistor_vod] \
             [mv $model_dev] [mv $transistor_dev] $agreement]
     }
