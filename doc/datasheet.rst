@@ -85,11 +85,11 @@ doc/records/crossings.csv.
 =============================
 
 The tables below give every row of the specification at the corners. In
-the view column, "extracted" means the four core blocks (stage1, stage2,
-cmfb1, cmfb2) simulated from their extracted layouts (capacitance only),
-with the bias and feedback blocks as schematics with estimated wire loads.
-"model against extracted" is the Verilog-A model compared with that
-netlist. Typical is the tt value (the worse of the two tone frequencies), or
+the view column, "extracted" means all six blocks (stage1, stage2, cmfb1,
+cmfb2, bias and feedback) simulated from their extracted layouts
+(capacitance only). "model against extracted" is the Verilog-A model
+compared with that netlist. The rows of the chopper-stabilised mode and
+its logic are listed as pending, because that mode is not built. Typical is the tt value (the worse of the two tone frequencies), or
 the mean of the samples for a mismatch row. The noise row is an estimate
 from .noise.
 
@@ -127,15 +127,20 @@ by the input_tone rows of section 4.
 ========
 
 The input-referred differential current noise at 1 MHz is the noise row of
-section 4, an estimate from .noise on the extracted core. It is a stretch
+section 4, an estimate from .noise on the extracted netlist. It is a stretch
 row of the specification, printed and not gating.
 
 7. Offset
 =========
 
 The untrimmed differential output offset of the 30 fixed-seed mismatch
-samples at tt is shown below, from the same sign-off run as section 4
+samples at tt is shown below, with the magnitude of each sample's Rf
+mismatch term beside it, from the same sign-off run as section 4
 (doc/records/offset_samples.csv). The worst sample stands in the offset row.
+Of each sample's offset, the mismatch of the two Rf carries
+I_cm × (Rf_n − Rf_p), 0.12 mV rms and 0.32 mV at worst over the same
+samples, where I_cm is the input common-mode current of about 16.5 uA at
+3.3 V.
 
 .. image:: pictures/offset.png
 
@@ -153,7 +158,7 @@ start-up circuit.
 ==================
 
 The response to full-scale steps of the input, from +100 uA to −100 uA at
-20 us and back at 23 us with 10 ns edges, is shown below at tt
+1 us and back at 4 us with 10 ns edges, is shown below at tt
 (doc/records/step.csv). The model has no slew limit, so its curve shows the
 small-signal response alone. The slew_symmetry row of section 4 compares
 the rising and falling slew rates on each output.
@@ -163,14 +168,16 @@ the rising and falling slew rates on each output.
 10. Layout
 ==========
 
-The four core blocks are drawn by one Magic script each from the kit's
-device generators, with common-centroid input and core pairs, mirrors
-interdigitated with their copies, and the A half of each block the mirror
-image of the B half. The bias and feedback blocks are not drawn. The areas
-below are those printed by the blocks' own sign-off runs (signoff run
-signoff/ramsense_BLOCK.toml), each with zero DRC errors and an LVS match:
-stage1 on the layout of commit 682282b, stage2 on that of commit bfb5258,
-and cmfb1 and cmfb2 in the CI run of commit f603d5d.
+Every block is drawn by one Magic script from the kit's device generators,
+with common-centroid input and core pairs, mirrors interdigitated with
+their copies, and the A half of each block the mirror image of the B half.
+Each Rf is four rppd units in one interdigitated row with dummies, each Cf
+two cap_cmim units set crosswise, and the bias divider one common-centroid
+row of twenty units with dummies. The areas below are those printed by the
+blocks' own sign-off runs (signoff run signoff/ramsense_BLOCK.toml), each
+with zero DRC errors and an LVS match, stage2, feedback and bias at
+commit cf39337 and stage1, cmfb1 and cmfb2 at commit 0984297, which draw the
+same layouts. Each of those runs ended in SIGNOFF PASS.
 
 ========  ===========  ===========================================
 Block     Area (um²)   Picture
@@ -179,6 +186,8 @@ stage1    4,356        doc/pictures/ramsense_stage1.png
 stage2    41,174       doc/pictures/ramsense_stage2.png
 cmfb1     3,587        doc/pictures/ramsense_cmfb1.png
 cmfb2     7,667        doc/pictures/ramsense_cmfb2.png
+feedback  6,176        doc/pictures/ramsense_feedback.png
+bias      12,998       doc/pictures/ramsense_bias.png
 ========  ===========  ===========================================
 
 .. image:: pictures/ramsense_stage2.png

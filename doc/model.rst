@@ -248,3 +248,14 @@ which wanted the run to reach its stop time within a millionth, then read
 every run at 700 MHz as stopped early and printed no shift, so the model
 bench failed at every corner. A run now stops early only when it ends more
 than half a step short (benches/measure/tone_shift.sp).
+
+6.5 Linearity record missed after the offset was fitted
+-------------------------------------------------------
+
+Once vos came from mismatch samples, the records run at commit 0984297
+missed all 72 spot checks of the linearity record. At tt and −100 uA the
+model gave −0.99663 V and the transistors −1.00084 V, 4.2 mV apart, which
+is the model's 3.83 mV of input offset through the closed loop. The corner
+transistors carry no mismatch, so the record compared an offset with none.
+The record now counts each output from its own value at zero input, and
+the 1 mV band is unchanged (model/records.tcl).

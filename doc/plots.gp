@@ -88,8 +88,9 @@ set yrange [0:14]
 set xlabel "Sample"
 set ylabel "abs(Vod) (mV)"
 set style fill solid 0.6
-set boxwidth 0.7
-plot records . "offset_samples.csv" using 1:2 with boxes title "offset", \
+set boxwidth 0.4
+plot records . "offset_samples.csv" using ($1 - 0.2):2 with boxes title "offset", \
+     records . "offset_samples.csv" using ($1 + 0.2):(abs($3)) with boxes title "Rf mismatch term", \
      12 with lines dt 3 lc "black" title "limit 12 mV"
 
 # ---------------------------------------------------------------------------

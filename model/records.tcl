@@ -31,7 +31,8 @@ set amplitudes        {0.05 0.1 0.2 0.4 0.6}
 set spot_amplitudes   {0.1 0.4}
 
 # Agreement of a spot check: tone shifts of one sign within a factor of 2,
-# or both under the floor; outputs within 1 mV (0.1 % of full scale), each from its value at zero input.
+# or both under the floor; outputs within 1 mV (0.1 % of full scale), each
+# counted from its value at zero input.
 set tone_ratio  2.0
 set tone_floor  1e-7
 set output_band 1e-3

@@ -33,10 +33,9 @@ IINN ---+--[        ]===[                ]-----+--- OUTP
         [ bias: IBIAS mirrors PB, NB, VCM1 / VOCM divider ]
 ```
 
-The blocks are hand-written SPICE subcircuits in cells/, one a file. The
-core (stage1, stage2, cmfb1, cmfb2) is drawn, and the bias and feedback
-blocks are schematics with an estimated wire-load file each in cells/wires/.
-A Verilog-A model of the whole amplifier (model/ramsense.va, doc/model.rst)
+The blocks are hand-written SPICE subcircuits in cells/, one a file, and
+every leaf block is drawn. A Verilog-A model of the whole amplifier
+(model/ramsense.va, doc/model.rst)
 takes its parameters from transistor runs at each corner, and the
 datasheet is doc/datasheet.rst.
 
@@ -46,8 +45,8 @@ datasheet is doc/datasheet.rst.
 | ramsense_stage2 | VDD VSS INP INN OUTP OUTN PB NB CMC | followers 30 uA, core 60 uA, mirrors k2 = 3 with cascoded NMOS, Icm 80 uA, Rz 1.3 kohm, Cc 2 pF | drawn, 41,174 um² |
 | ramsense_cmfb1 | VDD VSS OUTP OUTN VCM1 NB CMC | 1.5 Mohm rhigh sense, 20 uA error pair | drawn, 3,587 um² |
 | ramsense_cmfb2 | VDD VSS OUTP OUTN VOCM NB CMC | 100 kohm rppd sense, 160 uA error pair | drawn, 7,667 um² |
-| ramsense_bias | VDD VSS IBIAS PB NB VCM1 VOCM | IBIAS mirrors, 3 pF bypasses, 328 kohm divider | schematic |
-| ramsense_feedback | IINP IINN OUTP OUTN VSS | Rf 10 kohm rppd, Cf 1.5 pF cap_cmim | schematic |
+| ramsense_bias | VDD VSS IBIAS PB NB VCM1 VOCM | IBIAS mirrors, 3 pF bypasses, 328 kohm divider | drawn, 12,998 um² |
+| ramsense_feedback | IINP IINN OUTP OUTN VSS | Rf 10 kohm as four rppd units of 4 um × 38.35 um a side, Cf 1.5 pF as two cap_cmim units a side | drawn, 6,176 um² |
 | ramsense_amp | VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM | stage1, cmfb1, stage2, cmfb2 | level |
 | ramsense | VDD VSS IINP IINN OUTP OUTN IBIAS | amp, feedback, bias | level |
 
@@ -55,9 +54,13 @@ The sign convention is V(OUTP) − V(OUTN) = +Rf × (I into IINP − I into IINN
 
 ### 1.1 Layout
 
-Each core block is drawn by one Magic Tcl script in layout/ from the kit's
+Each block is drawn by one Magic Tcl script in layout/ from the kit's
 device generators, and `make layout` builds it into build/layout/BLOCK/
-(never committed). The matched pairs (followers M1 and M2, cores M3 and M4,
+(never committed). The procedures that every script uses (rectangles,
+cuts, tracks, vias, taps, device placement, the wiring shared by the two
+CMFB blocks and the GDS writer) are in
+layout/draw.tcl, and each block script keeps its own floorplan and device
+tables. The matched pairs (followers M1 and M2, cores M3 and M4,
 both CMFB error pairs) are common-centroid ABBA rows of unit devices with
 dummies at the row ends, and the mirrors are interdigitated with their
 copies. The A half of each block is the mirror image of the B half about the
@@ -67,52 +70,71 @@ Every PMOS that the schematic puts in its own n-well (M1 and
 M4 of both stages) has one well a unit, tied to its own source. Every port is
 labelled on metal in the top cell, and the mirror-diode gate nets TA, TB, BA
 and BB of both stages carry labels too, because the testbenches read the
-core currents there. The layout notes doc/stage1_layout.rst,
-doc/stage2_layout.rst and doc/cmfb_layout.rst give the rows, the routing and
-the failures met while drawing. The pictures below were rendered from the
-built GDS by layout/picture.tcl (`make pictures`).
+core currents there. In the feedback block each Rf is four rppd units in
+one interdigitated row with a dummy at each end, and each Cf two cap_cmim
+units set crosswise, the two sides mirror images of each other. In the bias
+block the twenty divider units form one common-centroid row with dummies,
+the mirror diodes sit beside their copies, and each capacitor is four
+units. The layout notes doc/stage1_layout.rst, doc/stage2_layout.rst,
+doc/cmfb_layout.rst, doc/feedback_layout.rst and doc/bias_layout.rst give
+the rows, the routing and the failures met while drawing. The pictures
+below were rendered from the built GDS by layout/picture.tcl (`make
+pictures`).
 
-| stage1 | stage2 | cmfb1 | cmfb2 |
-|---|---|---|---|
-| ![stage1](doc/pictures/ramsense_stage1.png) | ![stage2](doc/pictures/ramsense_stage2.png) | ![cmfb1](doc/pictures/ramsense_cmfb1.png) | ![cmfb2](doc/pictures/ramsense_cmfb2.png) |
+| stage1 | stage2 | cmfb1 | cmfb2 | feedback | bias |
+|---|---|---|---|---|---|
+| ![stage1](doc/pictures/ramsense_stage1.png) | ![stage2](doc/pictures/ramsense_stage2.png) | ![cmfb1](doc/pictures/ramsense_cmfb1.png) | ![cmfb2](doc/pictures/ramsense_cmfb2.png) | ![feedback](doc/pictures/ramsense_feedback.png) | ![bias](doc/pictures/ramsense_bias.png) |
 
 ## 2. Results
 
-The table below gives each row's figure on the schematic and with the core
-extracted. The schematic column comes from `signoff run
-signoff/ramsense.toml` before the core was drawn (every block a schematic
-with its estimated wire loads). The extracted column comes from `signoff run
-signoff/ramsense.toml` at commit 7a46845, with stage1, stage2, cmfb1 and
-cmfb2 simulated from their extracted netlists (capacitance only) and the
-bias and feedback blocks as schematics. That run ended in SIGNOFF PASS. Its
-worst figure is taken over the four locked corners, or over the fixed-seed
-samples at tt, and its tt figure comes from the same run. Every row is met
-at every corner and over every sample in both runs. Sign-off's own table
-(build/signoff/ramsense/spec/) labels the mixed netlist "schematic",
-because the bias and feedback blocks have no layout. The datasheet
-(doc/datasheet.rst) gives every corner of the same run.
+The table below gives each row's figure from `signoff run
+signoff/ramsense.toml` at commit cf39337, with all six blocks simulated
+from their extracted netlists (capacitance only). Sign-off's own table
+(build/signoff/ramsense/spec/values.csv) labels this netlist "configured",
+because every [[cell]] entry of the configuration sets parasitics = "c".
+Every row at chop = 0 was met at every corner and over every sample, and
+the run ended in SIGNOFF OPEN, its only open items being the pending rows of
+the chopper-stabilised mode and its logic (section 6). The worst figure is
+taken over the four locked corners, or over the fixed-seed samples at tt.
+The last column repeats the worst figure of the run at commit 7a46845, with
+the core extracted and the bias and feedback blocks as schematics. The
+datasheet (doc/datasheet.rst) gives every corner of the run at commit
+cf39337.
 
-| Row | Limit | Schematic, worst | Extracted core, tt | Extracted core, worst | Bench |
+| Row | Limit | tt | Worst | Worst at 7a46845 | Bench |
 |---|---|---|---|---|---|
-| function_typical | ≤ 1 % | 0.028 % (tt only) | 0.028 % | tt only | tran |
-| function | ≤ 1 % | 0.040 % (ss_hot) | 0.028 % | 0.040 % (ss_hot) | tran |
-| transimpedance | ≤ 1 % | 0.040 % (ss_hot) | 0.028 % | 0.040 % (ss_hot) | dc |
-| bandwidth | ≥ 5 MHz | 10.05 MHz (ss_hot) | 12.55 MHz | 10.17 MHz (ss_cold) | ac |
-| supply_tone, 100 MHz | ≤ 5 mV | 0.0071 mV (ss_cold) | 0.0074 mV | 0.0096 mV (ff_cold) | supply_tone |
-| supply_tone, 433 MHz | ≤ 5 mV | 0.00023 mV (ss_hot) | 0.0027 mV | 0.0067 mV (ff_cold) | supply_tone |
-| supply_tone_mismatch, 10 samples | ≤ 5 mV | 0.0050 mV | — | 0.0089 mV (100 MHz) | supply_tone |
-| input_tone | ≤ 10 mV | 2.2e-6 mV (ss_cold) | 1.4e-5 mV | 5.9e-5 mV (ss_hot) | input_tone |
-| input_tone_mismatch, 10 samples | ≤ 10 mV | 9.8e-6 mV | — | 2.9e-5 mV | input_tone |
-| supply_ripple, 30 samples | ≤ −40 dB | −64.4 dB | — | −70.8 dB | psrr |
-| offset, 30 samples | ≤ 12 mV | 7.39 mV | — | 6.79 mV | offset |
-| supply_current | ≤ 1.6 mA | 1.23 mA (tt only) | 1.23 mA | tt only | idle |
-| stability_differential | ≥ 45° | 68.0° (ss_hot) | 68.8° | 65.8° (ss_hot) | loops |
-| stability_cmfb1 | ≥ 45° | 96.5° (ff_cold) | 97.2° | 95.6° (ff_cold) | loops |
-| stability_cmfb2 | ≥ 45° | 73.2° (ff_cold) | 74.0° | 70.8° (ff_cold) | loops |
-| startup | ≤ 10 us | 4.10 us (ss_cold) | 2.76 us | 4.15 us (ss_cold) | startup |
-| slew_symmetry (stretch) | ≤ 10 % | 5.7 % (ff_cold) | 8.3 % | 8.3 % (tt) | slew |
-| noise (stretch) | ≤ 4 pA/√Hz | 3.45 pA/√Hz (ss_hot) | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | noise |
-| model_bandwidth | ≤ 10 % | — | 0.05 % | 1.22 % (ss_hot) | model |
+| function_typical | ≤ 1 % | 0.028 % | tt only | tt only | tran |
+| function | ≤ 1 % | 0.028 % | 0.040 % (ss_hot) | 0.040 % (ss_hot) | tran |
+| transimpedance | ≤ 1 % | 0.028 % | 0.040 % (ss_hot) | 0.040 % (ss_hot) | dc |
+| bandwidth | ≥ 5 MHz | 12.69 MHz | 10.27 MHz (ss_cold) | 10.17 MHz (ss_cold) | ac |
+| supply_tone, 100 MHz | ≤ 5 mV | 0.0063 mV | 0.0094 mV (ff_cold) | 0.0096 mV (ff_cold) | supply_tone |
+| supply_tone, 433 MHz | ≤ 5 mV | 0.0024 mV | 0.0064 mV (ff_cold) | 0.0067 mV (ff_cold) | supply_tone |
+| supply_tone_mismatch, 10 samples | ≤ 5 mV | — | 0.0076 mV (100 MHz) | 0.0089 mV (100 MHz) | supply_tone |
+| input_tone | ≤ 10 mV | 1.6e-5 mV | 5.8e-5 mV (ss_hot) | 5.9e-5 mV (ss_hot) | input_tone |
+| input_tone_mismatch, 10 samples | ≤ 10 mV | — | 4.8e-4 mV | 2.9e-5 mV | input_tone |
+| supply_ripple, 30 samples | ≤ −40 dB | — | −71.4 dB | −70.8 dB | psrr |
+| offset, 30 samples | ≤ 12 mV | — | 6.64 mV | 6.79 mV | offset |
+| supply_current | ≤ 1.6 mA | 1.23 mA | tt only | tt only | idle |
+| stability_differential | ≥ 45° | 67.9° | 65.0° (ss_hot) | 65.8° (ss_hot) | loops |
+| stability_cmfb1 | ≥ 45° | 97.2° | 95.7° (ff_cold) | 95.6° (ff_cold) | loops |
+| stability_cmfb2 | ≥ 45° | 74.0° | 70.7° (ff_cold) | 70.8° (ff_cold) | loops |
+| startup | ≤ 10 us | 2.75 us | 4.11 us (ss_cold) | 4.15 us (ss_cold) | startup |
+| slew_symmetry (stretch) | ≤ 10 % | 8.7 % | 8.7 % (tt) | 8.3 % (tt) | slew |
+| noise (stretch) | ≤ 4 pA/√Hz | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | 3.44 pA/√Hz (ss_hot) | noise |
+| model_bandwidth | ≤ 10 % | 0.47 % | 1.77 % (ss_hot) | 1.22 % (ss_hot) | model |
+
+Between the two runs the feedback and bias blocks were drawn, and the tone,
+tran, slew and startup benches were shortened (section 7 of
+doc/design_notes.rst). The bandwidth at ss_cold rose from 10.17 to
+10.27 MHz and the differential margin at ss_hot fell from 65.8° to 65.0°. The
+feedback layout note compares the closed loop at tt before and after that
+block was drawn. Each Rf at four times the former area lowered the Rf mismatch term from 0.30 to 0.12 mV rms
+over the 30 offset samples, and the worst offset from 6.79 to 6.64 mV
+(section 8 of doc/design_notes.rst). The input_tone_mismatch figures of the
+run at cf39337 are the slow settling of each one-transient tone run after
+its operating point, not the tone (section 6 of the design notes). The idle
+bench reads core branch currents of 38.6 uA (stage 1) and 54.6 uA (stage 2)
+at tt, against design values of 40 and 60 uA.
 
 The first drawn core raised the supply-tone shift about fourfold at 100 MHz
 and about 400-fold at 433 MHz. In stage 1 the follower tracks UP and DP lay
@@ -122,10 +144,7 @@ not, so a supply tone coupled into the two halves unequally. Each signal
 track now runs between the same rails as its partner (section 5 of the
 stage-1 layout note, the stage-2 layout note). The shift at 433 MHz came
 down from 0.099 to 0.0067 mV worst and at 100 MHz from 0.029 to 0.0096 mV
-worst (the run above against the CI run of commit f603d5d). In the run
-above the idle bench reads core branch currents of 38.6 uA (stage 1) and
-54.6 uA (stage 2) at tt on the extracted core, against design values of 40
-and 60 uA.
+worst (the run at 7a46845 against the CI run of commit f603d5d).
 
 The model_bandwidth row compares the Verilog-A model with the transistors
 on closed-loop bandwidth at each corner. The model's parameters, its
@@ -137,9 +156,12 @@ Each drawn block also passes its own configuration, signoff/ramsense_BLOCK.toml
 function row on the tran bench at the four corners with that block extracted
 and the others as schematics. The own rule script layout/rules.tcl measures
 LU.b and the wide-metal spacing on every drawn block in `make check`. The
-worst tie distances are 0.21 um (stage1), 11.8 um (stage2), 10.0 um (cmfb1)
-and 11.7 um (cmfb2) against 20 um, and no space beside a wide line is below
-its limit.
+worst tie distances are 0.21 um (stage1), 11.8 um (stage2), 10.0 um (cmfb1),
+11.7 um (cmfb2) and 10.2 um (bias) against 20 um, the feedback block has no
+N+ area outside a well, and no space beside a wide line is below its limit
+(`make rules` at commit 2e84efb). Every block configuration ended in SIGNOFF
+PASS, stage2, feedback and bias at commit cf39337 and stage1, cmfb1 and
+cmfb2 at commit 0984297, which draw the same layouts.
 
 ## 3. Use
 
@@ -158,8 +180,12 @@ Every command runs from the project's root.
 | `make characteristics` | writes the datasheet tables (doc/records/characteristics.rst) and the offset samples from the values of a whole `signoff run signoff/ramsense.toml` (VALUES=, RUN= name another run) |
 | `make plots` | draws the datasheet curves into doc/pictures/ from the records with gnuplot (doc/plots.gp) |
 
-CI calls `.ci/run`, which installs the Debian packages it uses and then runs
-`make check`.
+CI calls `.ci/run`, which installs the Debian packages it uses, runs
+`make check`, and prints its CPU time (user plus system, every process it
+waited for included) and its wall time on its last line. The budget of that
+CPU time, runs × points × ms a point for every bench, the model and every
+fault, is section 7 of doc/design_notes.rst, 46 CPU-minutes against a
+budget of 60.
 
 ## 4. Tools
 
@@ -180,7 +206,19 @@ The benches in benches/ are plain ngspice decks on a common board
 (benches/board.sp): the mirror model of 100 kohm and 2 pF on each input,
 2 pF on each output, IBIAS through 1 Mohm and 0.5 pF, and the supply through
 a 10 uH bias-tee choke and a pin model of 1 nH, 0.2 ohm and 1 pF. The
-measurement code shared by benches and tests is in benches/measure/.
+logic supply VDDD (1.2 V at tt) reaches the board through its own pin
+model, and every bench takes the parameter chop, 0 by default. At chop = 1
+a bench stops at once with a plain message and no figure, because the
+chopper-stabilised mode is not built. The measurement code shared by
+benches and tests is in benches/measure/.
+
+Every bench that analyses at its operating point seeds it
+(benches/measure/nodeset.sp), so Newton converges without gmin stepping,
+switches ngspice's transient fallback off, and gives no figure unless both
+cores carry at least half their design current and the output common mode
+is within 50 mV of 0.55·VDD (benches/measure/op_check.sp, the failure note
+doc/operating_point.rst). Each tone case is one transient at 32 points a
+tone period, with four quiet periods ahead of the tone as its reference.
 
 | Bench | Figure | Definition |
 |---|---|---|
@@ -188,7 +226,7 @@ measurement code shared by benches and tests is in benches/measure/.
 | tran | vod_err_pct | power-up at +100 uA, step to −100 uA, worst plateau error |
 | ac | bw_mhz | −3 dB frequency of Vod / Idiff relative to 10 kHz |
 | idle | idd_ma | mean supply current over the last 1 us after power-up, zero input; withheld if a core branch is below half its design current |
-| offset | vos_mv | abs(Vod) after power-up, zero input; withheld on a dead core, an output common mode more than 50 mV off 0.55·VDD, or a stage-2 pull-down below 5 uA |
+| offset | vos_mv | abs(Vod) after power-up, zero input; withheld on a dead core, an output common mode more than 50 mV off 0.55·VDD, or a stage-2 pull-down below 5 uA; also prints rf_term_mv, I_cm × (Rf_n − Rf_p) |
 | psrr | ripple_db | Vod over the die supply at 1 MHz |
 | supply_tone | shift_mv | tone calibrated to 200 mVpp at the die node, averaged Vod with the tone minus without, at 50 uA |
 | input_tone | shift_mv | 20 uApp common-mode input tone at 100 MHz, otherwise as supply_tone |
@@ -197,7 +235,7 @@ measurement code shared by benches and tests is in benches/measure/.
 | slew | asym_pct | ±100 uA steps, 20 to 80 % slew rates on each output |
 | noise | in_pa | .noise, output noise at 1 MHz over abs(Zt) |
 | budget | headroom and loop quantities | outside CI, on the schematic (make budgets) |
-| model | bw_err_pct | command bench model/bench.tcl: fits the model from open-loop, DC-transfer, offset and six supply-tone runs of the transistors at the corner, then 100 × abs(BWmodel / BWtransistor − 1) from benches/ac.sp run on both; also prints every fitted parameter |
+| model | bw_err_pct | command bench model/bench.tcl: fits the model from open-loop and DC-transfer runs, ten fixed-seed mismatch operating points and six supply-tone runs of the transistors at the corner, then 100 × abs(BWmodel / BWtransistor − 1) from benches/ac.sp run on both; also prints every fitted parameter |
 
 The core branch currents are read by bench-side replicas, one finger of each
 stage's mirror diode with its gate on the diode's gate net (TA, TB) and its
@@ -215,18 +253,24 @@ layout at test time for layout/rules.tcl: one that meets every rule at its
 edge, and for each rule a violation just past its limit. The fit cases
 (fit_*.fit) run the model fits of model/fit.tcl on typed-in responses with
 known parameters, and on a garbled, a missing and a short input, which must
-fail.
+fail. The op_check cases hold the operating-point check against known
+answers (an output common mode above and below its window, a dead core, a
+missing replica), and the rf_term cases the Rf mismatch term in both
+orders and with an input missing.
 
 The planted faults are in tests/faults, each listed in a sign-off
-configuration. feedback_cap_tenfold draws Cf ten times too large, and the
-bandwidth row must fail. stage1_well_on_vdd ties the stage-1 core PMOS wells
+configuration. feedback_cap_tenfold draws Cf ten times too large, in the
+layout script and the schematic alike, and the bandwidth row must fail
+(0.86 to 1.32 MHz over the corners in the run at commit cf39337). stage1_well_on_vdd ties the stage-1 core PMOS wells
 to VDD in the layout script and the schematic alike, built by `make layout`.
 It is aimed at supply_current, which the idle bench leaves without a figure
-on the dead core, and, in a second entry, at startup, which reports 31 us.
+on the dead core, and, in a second entry, at startup, which reports 16 us,
+the length of the run after 90 % supply.
 stage1_copies_threefold draws the stage-1 output copies at three times
 their mirror diodes, in the layout script and the schematic alike. The
 gain-bandwidth of the loop, a figure of the model, then about triples, and
-the stability_differential row must fail. The layout fault stage1_source_crossing crosses the two source wires of the
+the stability_differential row must fail (−50° at ff_cold in the run at
+commit cf39337). The layout fault stage1_source_crossing crosses the two source wires of the
 stage-1 NMOS core in the layout script alone, and the LVS of
 signoff/ramsense_stage1.toml must fail. doc/well_slip_fault.rst records the
 rows tried with the well slip. The design review record is
@@ -242,8 +286,12 @@ corners are in section 3 of doc/design_notes.rst.
 ## 6. Pending
 
 The list signoff/pending holds what is not built or not met, and CI prints
-it. It is empty: every row, cell and fault of the specification is built,
-and every row is met at every corner and sample of the last whole run. The
-IP has no logic, so the specification's logic items (a self-checking bench
-around the model, a reset test in Icarus and the OpenROAD flow) do not
-apply.
+it. It holds the chopper-stabilised mode of the specification, which is not
+built: its ten rows at chop = 1 (function, offset, supply and input tone
+with their mismatch rows, supply ripple, supply current, start-up and the
+null loop's step), the five rows of its logic (the self-checking Icarus
+bench, the reset test, routing and slack of the OpenROAD flow), its seven
+cells (modulator, auxiliary path, null port, level shifter, watchdog, null
+loop and chopper logic) and its two planted faults. Every row of the
+continuous amplifier (chop = 0) is met at every corner and sample of the
+last whole run.
