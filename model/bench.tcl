@@ -160,11 +160,7 @@ foreach seed $offset_seeds {
 if {[catch {fit::spread $offsets} vos]} {
     deck::fail $vos
 }
-set sum 0.0
-foreach offset $offsets {
-    set sum [expr {$sum + $offset}]
-}
-set vos_mean [expr {$sum / [llength $offsets]}]
+set vos_mean [fit::mean $offsets]
 
 # ---------------------------------------------------------------------------
 # Rectification

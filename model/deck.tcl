@@ -49,7 +49,8 @@ proc deck::compose {name source args} {
         if {$line ne $before} {
             incr mapped
         }
-        # op_check.sp would quit on the model, which has no cores, and nodeset.sp seeds nets it lacks
+        # op_check.sp would quit on the model, which has no cores, and
+        # nodeset.sp seeds nets that the model lacks
         if {[dict get $options -model]
                 && [regexp {^\.include \$ROOT/benches/measure/(op_check|nodeset)\.sp\s*$} $line]} {
             continue

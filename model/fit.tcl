@@ -195,17 +195,21 @@ proc fit::output_factor {a0 rf rin} {
     return [expr {1.0 / $a0 + $rin / ($rin + $rf)}]
 }
 
+proc fit::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
 # Sample standard deviation of the offsets, with the sign of their mean.
 proc fit::spread {values} {
     set count [llength $values]
     if {$count < 2} {
         error "$count offset samples, at least two needed"
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
+    set mean [fit::mean $values]
     set squares 0.0
     foreach value $values {
         set squares [expr {$squares + ($value - $mean) ** 2}]
