@@ -3,21 +3,25 @@ ramsense open-loop gain for the model fit
 * open_loop.sp    Open-loop gain, input and feedback admittances
 * ---------------------------------------------------------------------------
 
-* The top level is rebuilt from its blocks as in the loops bench. Keep it in
-* step with ramsense.spice and ramsense_amp.spice.
+* The top level is rebuilt here, because the amplifier inputs must leave it
+* apart from the feedback network's. Keep it in step with ramsense.spice. It
+* keeps the instance names of the fixture (XDUT, XAMP), so the starting
+* guesses of the testbenches find the same nets.
 
+.include $ROOT/cells/ramsense_amp.spice
 .include $ROOT/benches/board.sp
 
 * ---------------------------------------------------------------------------
 * Amplifier with the feedback opened above DC
 * ---------------------------------------------------------------------------
 
-XS1   vdd 0 inp inn midp midn pb nb cmc1  ramsense_stage1
-XC1   vdd 0 midp midn vcm1 nb cmc1        ramsense_cmfb1
-XS2   vdd 0 midp midn outp outn pb nb cmc2 ramsense_stage2
-XC2   vdd 0 outp outn vocm nb cmc2        ramsense_cmfb2
-XBIAS vdd 0 ibias pb nb vcm1 vocm         ramsense_bias
-XFB   iinp iinn outp outn 0               ramsense_feedback
+.subckt open_top VDD VSS INP INN IINP IINN OUTP OUTN IBIAS
+XAMP  VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM ramsense_amp
+XFB   IINP IINN OUTP OUTN VSS                   ramsense_feedback
+XBIAS VDD VSS IBIAS PB NB VCM1 VOCM             ramsense_bias
+.ends open_top
+
+XDUT  vdd 0 inp inn iinp iinn outp outn ibias  open_top
 
 * The chokes close the loop at DC, so the operating point is the closed
 * loop's, and the coupling capacitors drive the inputs above 1 Hz. The
@@ -50,28 +54,9 @@ VFBIN fbinn  0      dc {0.5 * vdd}  ac -0.5
 VFBOP fboutp 0      dc {0.55 * vdd}
 VFBON fboutn 0      dc {0.55 * vdd}
 
-* ---------------------------------------------------------------------------
-* Starting guesses
-* ---------------------------------------------------------------------------
-
-* The guesses of benches/measure/nodeset.sp on this deck's own nets. Without
-* them both operating points fall back to gmin stepping.
-.nodeset v(outp)={0.55*vdd}  v(outn)={0.55*vdd}  v(inp)={0.5*vdd}  v(inn)={0.5*vdd}
-.nodeset v(iinp)={0.5*vdd}  v(iinn)={0.5*vdd}
-.nodeset v(vcm1)={0.5*vdd}  v(vocm)={0.55*vdd}  v(pb)={vdd-0.94}  v(nb)=0.87
-.nodeset v(midp)={0.49*vdd}  v(midn)={0.49*vdd}
-.nodeset v(xs1.ta)={vdd-0.85}  v(xs1.tb)={vdd-0.85}
-.nodeset v(xs1.ba)=0.78  v(xs1.bb)=0.78  v(xs1.dp)={0.5*vdd-0.98}  v(xs1.dn)={0.5*vdd-0.98}
-.nodeset v(xs1.sa)={0.5*vdd-0.18}  v(xs1.sb)={0.5*vdd-0.18}
-.nodeset v(xs1.up)={0.5*vdd+0.85}  v(xs1.un)={0.5*vdd+0.85}
-.nodeset v(xs2.ta)={vdd-0.81}  v(xs2.tb)={vdd-0.81}
-.nodeset v(xs2.ba)=0.78  v(xs2.bb)=0.78  v(xs2.dp)={0.49*vdd-0.97}  v(xs2.dn)={0.49*vdd-0.97}
-.nodeset v(xs2.sa)={0.49*vdd-0.18}  v(xs2.sb)={0.49*vdd-0.18}
-.nodeset v(xs2.up)={0.49*vdd+0.85}  v(xs2.un)={0.49*vdd+0.85}
-.nodeset v(xs2.ya)=0.39  v(xs2.yb)=0.39  v(xs2.za)=0.41  v(xs2.zb)=0.41
-.nodeset v(xs2.vnc)=1.21
-.nodeset v(xc1.side)={vdd-0.91}  v(xc1.ref)={vdd-1.01}  v(xc1.tail)={0.5*vdd-0.85}
-.nodeset v(xc2.side)={vdd-0.97}  v(xc2.ref)={vdd-0.98}  v(xc2.tail)={0.55*vdd-0.87}
+* Without the starting guesses both operating points fall back to gmin
+* stepping.
+.include $ROOT/benches/measure/nodeset.sp
 
 .save v(inp) v(inn) v(outp) v(outn) v(vdd) v(ibias)
 .save v(fbinp) i(vdrp) i(vsup) i(vfbip) i(vfbon)
