@@ -256,6 +256,8 @@ Once vos came from mismatch samples, the records run at commit 0984297
 missed all 72 spot checks of the linearity record. At tt and −100 uA the
 model gave −0.99663 V and the transistors −1.00084 V, 4.2 mV apart, which
 is the model's 3.83 mV of input offset through the closed loop. The corner
-transistors carry no mismatch, so the record compared an offset with none.
-The record now counts each output from its own value at zero input, and
-the 1 mV band is unchanged (model/records.tcl).
+transistors carry no mismatch, so the record set a model with an offset
+beside transistors without one. Where a record sets the model's output
+beside the corner transistors (linearity and the full-scale step), the
+model now runs with vos at zero and every other fitted parameter as
+fitted, and the 1 mV band is unchanged (model/records.tcl).

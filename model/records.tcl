@@ -31,8 +31,7 @@ set amplitudes        {0.05 0.1 0.2 0.4 0.6}
 set spot_amplitudes   {0.1 0.4}
 
 # Agreement of a spot check: tone shifts of one sign within a factor of 2,
-# or both under the floor; outputs within 1 mV (0.1 % of full scale), each
-# counted from its value at zero input.
+# or both under the floor; outputs within 1 mV (0.1 % of full scale).
 set tone_ratio  2.0
 set tone_floor  1e-7
 set output_band 1e-3
@@ -151,6 +150,24 @@ proc enter {corner} {
     deck::setup $root [file join $fit_dir $corner header.spice] [file join $fit_dir $corner cells.spice]
 }
 
+# The fitted parameters of a corner with vos at zero, in the corner's work
+# folder, for records that set the model beside corner transistors, which
+# carry no mismatch.
+proc corner_params {corner} {
+    global fit_dir work_dir
+    set channel [open [file join $fit_dir $corner params.spice]]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line {^\+\s*vos\s*=.*$} $text "+ vos    = 0" text] != 1} {
+        deck::fail "no vos line in the parameters of $corner"
+    }
+    set path [file join $work_dir $corner corner_params.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # ---------------------------------------------------------------------------
 # Agreement summary
 # ---------------------------------------------------------------------------
@@ -218,8 +235,7 @@ proc write_summary {} {
     # spot checks
     lappend lines "" "The spot checks of each record are counted below, met when the model" \
         "lies within a factor of 2 of the transistors (tone shifts) or within 1 mV" \
-        "counted from the output at zero input (linearity), as the records define" \
-        "it." "" \
+        "(linearity), as the records define it." "" \
         ".. list-table:: Spot checks at points the fit did not use" \
         "   :header-rows: 1" "" \
         "   * - Record" "     - Met" "     - Missed" "     - Missed at"
@@ -385,15 +401,14 @@ write_csv tone_amplitude.csv {corner ftone_hz tone_vpp fitted model_mv transisto
 
 # The transistor sweep is the one the fit read. Only zero and both ends of
 # it entered the fit. Each curve's deviation is taken from the line through
-# its own ends. The model carries one sigma of mismatch offset, which the
-# corner transistors do not, so each output is compared from its own value
-# at zero input.
+# its own ends. The corner transistors carry no mismatch, so the model runs
+# without its offset here.
 set rows {}
 foreach corner $corners {
     enter $corner
     puts "records: linearity at $corner"
     deck::compose linearity_model benches/dc.sp -model 1 \
-        -params [file join $fit_dir $corner params.spice] \
+        -params [corner_params $corner] \
         -osdi [file join $fit_dir $corner ramsense.osdi] \
         -head {".options reltol=1e-7 vntol=1e-10 abstol=1e-15"} \
         -tail {"wrdata linearity_model.data v(outp) v(outn)"}
@@ -419,23 +434,12 @@ foreach corner $corners {
         }
         dict set curves $view $curve
     }
-    set zero {}
-    foreach m [dict get $curves model] t [dict get $curves transistor] {
-        if {abs([lindex $m 0]) < 1e-9} {
-            set zero [list [lindex $m 1] [lindex $t 1]]
-        }
-    }
-    if {$zero eq {}} {
-        deck::fail "linearity sweep at $corner has no point at zero input"
-    }
-    lassign $zero model_zero transistor_zero
     foreach m [dict get $curves model] t [dict get $curves transistor] {
         lassign $m current model_vod model_dev
         lassign $t - transistor_vod transistor_dev
         set ua [format %.0f [expr {$current * 1e6}]]
         set fitted [expr {$ua in {-100 0 100} ? "yes" : "no"}]
-        set error [expr {($model_vod - $model_zero) - ($transistor_vod - $transistor_zero)}]
-        set agreement [expr {abs($error) <= $output_band ? "met" : "missed"}]
+        set agreement [expr {abs($model_vod - $transistor_vod) <= $output_band ? "met" : "missed"}]
         lappend rows [list $corner $ua $fitted [format %.6f $model_vod] [format %.6f $transistor_vod] \
             [mv $model_dev] [mv $transistor_dev] $agreement]
     }
@@ -448,7 +452,8 @@ write_csv linearity.csv {corner idiff_ua fitted model_vod_v transistor_vod_v mod
 
 # The slew bench's steps, sampled every 5 ns from 50 ns before each edge to
 # 350 ns after it. The model has no slew limit, so its column shows the
-# small-signal response alone.
+# small-signal response alone, and it runs without its offset, as in the
+# linearity record.
 enter tt
 puts "records: full-scale step at tt"
 set curves [dict create]
@@ -456,7 +461,7 @@ foreach view {transistor model} {
     set options [list -tail [list "wrdata step_$view.data v(outp) v(outn)"]]
     if {$view eq "model"} {
         lappend options -model 1 \
-            -params [file join $fit_dir tt params.spice] \
+            -params [corner_params tt] \
             -osdi [file join $fit_dir tt ramsense.osdi]
     }
     deck::compose step_$view benches/slew.sp {*}$options
