@@ -12,11 +12,13 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 
 .SECONDEXPANSION:
 
-.PHONY: sim check test rules signoff layout pictures crossings budgets model records characteristics plots
+.PHONY: sim sim-chopped check test rules signoff layout pictures crossings budgets model records characteristics plots
 
-# main function at typical
-sim:
-	signoff sim signoff/ramsense.toml tran --corner tt
+# main function at typical, continuous mode
+# --at replaces each row's own chop, so every row of the tran bench is run
+# at the mode named here.
+sim: layout
+	signoff sim signoff/ramsense.toml tran --corner tt --at chop=0
 
 # drawn core blocks
 # Each block is drawn in a folder of its own, because the generated device
