@@ -87,3 +87,28 @@ signoff: layout
 	  signoff run $$config || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
+
+# ---------------------------------------------------------------------------
+# Chopper logic for d_cosim
+# ---------------------------------------------------------------------------
+
+# The flow's own synthesis step of flow/config.mk gives the netlist that the
+# chopped benches run in Icarus. The netlist has no timescale, so it is
+# given the stdcell models' one, or Icarus runs it in seconds.
+FLOW_HOME ?= /opt/orfs/flow
+LOGIC_RESULTS := build/flow/results/ihp-sg13g2/ramsense_chopper/base
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: logic
+
+logic: build/logic/ramsense_chopper.vvp
+
+build/logic/ramsense_chopper.vvp: rtl/ramsense_chopper.sv rtl/ramsense_chopper_cosim.sv flow/config.mk flow/ramsense_chopper.sdc
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow synth
+	mkdir -p $(dir $@)
+	netlist=$$(ls $(LOGIC_RESULTS)/1_2_yosys.v $(LOGIC_RESULTS)/1_synth.v 2>/dev/null | head -1); \
+	test -n "$$netlist" || { echo "no synthesised netlist in $(LOGIC_RESULTS)"; exit 1; }; \
+	{ echo '`timescale 1ns/10ps'; cat $$netlist; } > build/logic/ramsense_chopper_netlist.v
+	iverilog -g2012 -gno-specify -s ramsense_chopper_cosim -o $@ \
+	  rtl/ramsense_chopper_cosim.sv build/logic/ramsense_chopper_netlist.v \
+	  $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v
