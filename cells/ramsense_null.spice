@@ -1,0 +1,79 @@
+* ---------------------------------------------------------------------------
+* ramsense_null.spice    Sample-and-hold and common-mode-neutral null port
+* ---------------------------------------------------------------------------
+
+.subckt ramsense_null VDD VSS INP INN OUTP OUTN SMP SMPN EN ENN PB NB
+
+* T-switch inputs
+* Every switch is a transmission gate. With its signal near mid-supply, an
+* open NMOS sees Vgs near -VDD/2 and an open PMOS Vsg near -VDD/2, so neither
+* leaks by subthreshold conduction.
+XS1NP  TEEP  SMP   INP   VSS  sg13_hv_nmos w=1u    l=0.5u  $ small, every edge dumps its charge into Cint
+XS1PP  TEEP  SMPN  INP   VDD  sg13_hv_pmos w=1u    l=0.5u  $ with XS2, tracks within 0.35 % at ss_hot
+XS1NN  TEEN  SMP   INN   VSS  sg13_hv_nmos w=1u    l=0.5u  $ matches XS1NP
+XS1PN  TEEN  SMPN  INN   VDD  sg13_hv_pmos w=1u    l=0.5u  $ matches XS1PP
+
+* T-switch outputs
+XS2NP  HOLDP SMP   TEEP  VSS  sg13_hv_nmos w=0.8u  l=0.5u  $ its channel charge sets the pedestal
+XS2PP  HOLDP SMPN  TEEP  VDD  sg13_hv_pmos w=0.8u  l=0.5u  $ its channel charge sets the pedestal
+XS2NN  HOLDN SMP   TEEN  VSS  sg13_hv_nmos w=0.8u  l=0.5u  $ matches XS2NP
+XS2PN  HOLDN SMPN  TEEN  VDD  sg13_hv_pmos w=0.8u  l=0.5u  $ matches XS2PP
+
+* charge dummies
+* The NMOS and PMOS channel charges cancel in common mode but their
+* dependence on the held voltage adds, which gave 9 mV of differential
+* pedestal at vd = 0.4 V without dummies. The dummies take the charge back.
+* They are 7/8 of the switch, not 1/2, because TEE is left floating by XS1 at
+* the same edge and most of the charge of XS2 goes to the hold side.
+XDNP   HOLDP SMPN  HOLDP VSS  sg13_hv_nmos w=0.7u  l=0.5u  $ 7/8 of XS2NP
+XDPP   HOLDP SMP   HOLDP VDD  sg13_hv_pmos w=0.7u  l=0.5u  $ 7/8 of XS2PP
+XDNN   HOLDN SMPN  HOLDN VSS  sg13_hv_nmos w=0.7u  l=0.5u  $ 7/8 of XS2NN
+XDPN   HOLDN SMP   HOLDN VDD  sg13_hv_pmos w=0.7u  l=0.5u  $ 7/8 of XS2PN
+
+* T-switch shunts
+* A shunt turns off early in the SMP rise and on late in its fall, while the
+* series switches turn on late and off early (thresholds about a Vt from the
+* mid-supply signal), so INP is never shorted to QUIET within an edge.
+XS3NP  TEEP  SMPN  QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
+XS3PP  TEEP  SMP   QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
+XS3NN  TEEN  SMPN  QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ matches XS3NP
+XS3PN  TEEN  SMP   QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ matches XS3PP
+
+* hold capacitors
+XCHP   HOLDP VSS               cap_cmim w=11.5u l=11.5u    $ 200 fF, bottom plate on VSS
+XCHN   HOLDN VSS               cap_cmim w=11.5u l=11.5u    $ 200 fF, bottom plate on VSS
+
+* quiet level
+XMQS   QUIET PGATE VDD   VDD  sg13_hv_pmos w=1.5u  l=2u    $ 1/10 of a PB unit, 1 uA, off with EN low
+XMQ1   QUIET QUIET QMID  VSS  sg13_hv_nmos w=2u    l=2u    $ two diodes put QUIET near VDD/2
+XMQ2   QMID  QMID  VSS   VSS  sg13_hv_nmos w=2u    l=2u    $ lower diode of the stack
+
+* tail gate switches
+XNPASS NGATE EN    NB    VSS  sg13_hv_nmos w=1u    l=0.5u  $ passes NB with EN high
+XNOFF  NGATE ENN   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  $ grounds the NMOS tails with EN low
+XPPASS PGATE ENN   PB    VDD  sg13_hv_pmos w=2u    l=0.5u  $ passes PB with EN high
+XPOFF  PGATE EN    VDD   VDD  sg13_hv_pmos w=2u    l=0.5u  $ lifts the PMOS tails to VDD with EN low
+
+* NMOS pair
+* A hold voltage V(INP) - V(INN) above zero steers the NMOS current onto OUTN
+* and the PMOS current onto OUTP, which acts as a positive input error of
+* stage 1 and moves the amplifier's output Vod up.
+XMN1   OUTN  HOLDP NSP   VSS  sg13_hv_nmos w=10u   l=2u    $ moderate inversion, L = 2 um for ro
+XMN2   OUTP  HOLDN NSN   VSS  sg13_hv_nmos w=10u   l=2u    $ matches XMN1
+XRNS   NSP   NSN   VSS        rppd w=0.5u l=40u            $ 20.7 kohm, 95 % of full current at 0.4 V
+XMNTP  NSP   NGATE VSS   VSS  sg13_hv_nmos w=3.5u  l=2u    $ 0.7 NB unit, 7 uA half tail
+XMNTN  NSN   NGATE VSS   VSS  sg13_hv_nmos w=3.5u  l=2u    $ 0.7 NB unit, 7 uA half tail
+
+* PMOS pair
+* Each PMOS sits in its own n-well tied to its source, which keeps body
+* effect out of the headroom at the top of the input range.
+XMP1   OUTN  HOLDP PSP   PSP  sg13_hv_pmos w=16u   l=1u    $ moderate inversion, PMOS ro is ample at L = 1 um
+XMP2   OUTP  HOLDN PSN   PSN  sg13_hv_pmos w=16u   l=1u    $ matches XMP1
+XRPS   PSP   PSN   VSS        rppd w=0.5u l=40u            $ matches XRNS
+* The PB unit carries about 5 % more than NB, because the copy that feeds it
+* sits at Vds = PB. The PMOS half tails are 2/3 of a unit, not 0.7, so the
+* two tails stay equal and the port adds no common-mode current.
+XMPTP  PSP   PGATE VDD   VDD  sg13_hv_pmos w=10u   l=2u    $ 2/3 PB unit, 7 uA half tail
+XMPTN  PSN   PGATE VDD   VDD  sg13_hv_pmos w=10u   l=2u    $ 2/3 PB unit, 7 uA half tail
+
+.ends ramsense_null
