@@ -21,6 +21,11 @@ IINN 0      iinn  dc -25u sin(-25u {tone_amp} {ftone} {tone_delay})
 .param   chop = 0
 .csparam chop = {chop}
 
+* chopped mode: logic absent for the operating-point check, tone start,
+* breakpoints
+.param logic_live = 0
+.include $ROOT/benches/measure/tone_points.sp
+
 .include $ROOT/benches/measure/nodeset.sp
 .include $ROOT/benches/measure/core_replica.sp
 
@@ -28,7 +33,6 @@ IINN 0      iinn  dc -25u sin(-25u {tone_amp} {ftone} {tone_delay})
 .save v(outp) v(outn) v(vdd) v(avg_out) @iinp[current]
 
 .control
-.include $ROOT/benches/measure/continuous.sp
 .include $ROOT/benches/measure/op_check.sp
 
 set tone_target    = 20u
@@ -37,6 +41,10 @@ set tone_probe     = "@iinp[current]"
 set tone_label     = tone_uapp
 set tone_scale     = 1e6
 
-.include $ROOT/benches/measure/tone_shift.sp
+if chop eq 0
+  .include $ROOT/benches/measure/tone_shift.sp
+else
+  .include $ROOT/benches/measure/tone_chop.sp
+end
 .endc
 .end

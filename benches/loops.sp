@@ -9,7 +9,9 @@ ramsense loop stability
 * instance names of the fixture (XDUT, XAMP), so the starting guesses and the
 * core replicas find the same nets as in every other bench.
 
+.include $ROOT/cells/ramsense_null_loop.spice
 .include $ROOT/benches/board.sp
+.include $ROOT/benches/logic.sp
 
 * ---------------------------------------------------------------------------
 * Amplifier with its loops broken
@@ -17,7 +19,7 @@ ramsense loop stability
 
 * Each CMC wire leaves the amplifier twice, on the CMFB side (CMCn) and on
 * the stage side (CMCn_LOAD).
-.subckt loops_amp VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM CMC1 CMC1_LOAD CMC2 CMC2_LOAD
+.subckt loops_amp VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM MIDP MIDN CMC1 CMC1_LOAD CMC2 CMC2_LOAD
 XS1 VDD VSS INP INN MIDP MIDN PB NB CMC1_LOAD  ramsense_stage1
 XC1 VDD VSS MIDP MIDN VCM1 NB CMC1             ramsense_cmfb1
 XS2 VDD VSS MIDP MIDN OUTP OUTN PB NB CMC2_LOAD ramsense_stage2
@@ -27,12 +29,15 @@ XC2 VDD VSS OUTP OUTN VOCM NB CMC2             ramsense_cmfb2
 * The outputs leave the top level twice, at the amplifier (OUTP, OUTN) and
 * at the feedback network (OUTP_LOAD, OUTN_LOAD).
 .subckt loops_top VDD VSS IINP IINN OUTP OUTN OUTP_LOAD OUTN_LOAD IBIAS CMC1 CMC1_LOAD CMC2 CMC2_LOAD
-XAMP  VDD VSS IINP IINN OUTP OUTN PB NB VCM1 VOCM CMC1 CMC1_LOAD CMC2 CMC2_LOAD loops_amp
++ VDDD PHA PHB DMA DMB SMP EN
+XAMP  VDD VSS IINP IINN OUTP OUTN PB NB VCM1 VOCM MIDP MIDN CMC1 CMC1_LOAD CMC2 CMC2_LOAD loops_amp
 XFB   IINP IINN OUTP_LOAD OUTN_LOAD VSS                                          ramsense_feedback
 XBIAS VDD VSS IBIAS PB NB VCM1 VOCM                                              ramsense_bias
+XNL   VDD VSS VDDD IINP IINN MIDP MIDN PB NB VCM1 PHA PHB DMA DMB SMP EN ramsense_null_loop
 .ends loops_top
 
-XDUT vdd 0 iinp iinn outp outn outp_load outn_load ibias cmc1 cmc1_load cmc2 cmc2_load loops_top
+XDUT vdd 0 iinp iinn outp outn outp_load outn_load ibias cmc1 cmc1_load cmc2 cmc2_load
++    vddd pha phb dma dmb smp en loops_top
 
 * each CMC wire broken between its CMFB and the stage pull-downs
 vbreak_cmc1  cmc1_load  cmc1  dc 0 ac 0

@@ -18,10 +18,25 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 .save v(outp) v(outn) v(supply) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 
 .control
-.include $ROOT/benches/measure/continuous.sp
+if chop eq 0
 
-* The 10 ns step limit bounds the error of the settling instant.
-tran 5n 25u 0 10n
+  * The 10 ns step limit bounds the error of the settling instant.
+  tran 5n 25u 0 10n
+  let window_start = 24u
+  let window_stop  = 25u
+
+else
+
+  * The run ends 12 us after the supply reaches 90 %, so an amplifier that
+  * never settles reports more than the 10 us limit, and one that settles
+  * within it holds for the two microseconds that settle.sp asks.
+  option reltol=1e-3
+  tran 5n 21u 0 10n
+  let window_start = 20u
+  let window_stop  = 21u
+  set settle_chopped
+
+end
 
 * probes
 .include $ROOT/benches/measure/core_read.sp
@@ -30,8 +45,6 @@ let output_n       = v(outn)
 let supply_voltage = v(supply)
 
 * settling against absolute targets
-let window_start   = 24u
-let window_stop    = 25u
 .include $ROOT/benches/measure/core.sp
 .include $ROOT/benches/measure/settle.sp
 .endc

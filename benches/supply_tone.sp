@@ -26,6 +26,11 @@ CTONE couple board  1n
 .param   chop = 0
 .csparam chop = {chop}
 
+* chopped mode: logic absent for the operating-point check and the
+* calibration, tone start, breakpoints
+.param logic_live = 0
+.include $ROOT/benches/measure/tone_points.sp
+
 .include $ROOT/benches/measure/nodeset.sp
 .include $ROOT/benches/measure/core_replica.sp
 
@@ -33,7 +38,6 @@ CTONE couple board  1n
 .save v(outp) v(outn) v(vdd) v(avg_out)
 
 .control
-.include $ROOT/benches/measure/continuous.sp
 .include $ROOT/benches/measure/op_check.sp
 
 set tone_target = 0.2
@@ -42,6 +46,10 @@ set tone_label  = tone_mvpp
 set tone_scale  = 1e3
 
 .include $ROOT/benches/measure/tone_calibrate.sp
-.include $ROOT/benches/measure/tone_shift.sp
+if chop eq 0
+  .include $ROOT/benches/measure/tone_shift.sp
+else
+  .include $ROOT/benches/measure/tone_chop.sp
+end
 .endc
 .end

@@ -1,36 +1,71 @@
 * ---------------------------------------------------------------------------
-* tran_stimulus.sp    Power-up at +100 uA, step to -100 uA, plateau errors
+* tran_stimulus.sp    Full-scale plateaus, continuous and chopped
 * ---------------------------------------------------------------------------
 
 .param ifs=100u
-
-* power-up ramp and bench current
-VSUP supply 0 pwl(0 0 10u {vdd})
-IBS  0 ibias  pwl(0 0 10u 10u)
-
-* input: +100 uA, step to -100 uA at 20 us with 10 ns edges
-* Start-up ends within 5 us of the ramp at every corner, and a full-scale
-* step settles within 1 us, so both plateaus sit well past their settling.
-IINP 0 iinp pwl(0 {ifs/2}  20u {ifs/2}  20.01u {-ifs/2})
-IINN 0 iinn pwl(0 {-ifs/2} 20u {-ifs/2} 20.01u {ifs/2})
 
 * mode, continuous unless the row sets chop
 .param   chop = 0
 .csparam chop = {chop}
 
-.save v(outp) v(outn) v(iinp) v(iinn)
+* Continuous: power-up at +100 uA, step to -100 uA at 20 us with 10 ns
+* edges. Start-up ends within 5 us of the ramp at every corner, and a
+* full-scale step settles within 1 us, so both plateaus sit well past their
+* settling. Chopped: from the operating point at +100 uA, the null acquired,
+* then the same step at 2.8 us and the null acquired again.
+.if (chop > 0.5)
+.param step_time = 2.8u
+VSUP supply 0 {vdd}
+IBS  0 ibias  10u
+.include $ROOT/benches/measure/nodeset.sp
+.else
+.param step_time = 20u
+VSUP supply 0 pwl(0 0 10u {vdd})
+IBS  0 ibias  pwl(0 0 10u 10u)
+.endif
+IINP 0 iinp pwl(0 {ifs/2}  {step_time} {ifs/2}  {step_time + 10n} {-ifs/2})
+IINN 0 iinn pwl(0 {-ifs/2} {step_time} {-ifs/2} {step_time + 10n} {ifs/2})
+
+.include $ROOT/benches/measure/core_replica.sp
+
+.save v(outp) v(outn) v(iinp) v(iinn) v(vdd) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 
 .control
-.include $ROOT/benches/measure/continuous.sp
-
-* The plateaus are read by value, so a 20 ns step limit serves them, and
-* the source breakpoints resolve the edge.
-tran 20n 26u 0 20n
-
-* plateau ends, before the step and at the end
-let t1  = 19.9u
-let t2  = 25.9u
 let ip1 = 50u
 let ip2 = -50u
-.include $ROOT/benches/measure/plateau.sp
+
+if chop eq 0
+
+  * The plateaus are read by value, so a 20 ns step limit serves them, and
+  * the source breakpoints resolve the edge.
+  tran 20n 26u 0 20n
+  let t1 = 19.9u
+  let t2 = 25.9u
+  .include $ROOT/benches/measure/plateau.sp
+
+else
+
+  * Each plateau is the mean of its last four chop periods, once the null
+  * has settled there.
+  let run_stop = 4.8u
+  .include $ROOT/benches/measure/chop_run.sp
+  .include $ROOT/benches/measure/op_start.sp
+  let window_periods   = 4
+  let settle_tolerance = 20u
+  let window_stop      = 2.8u
+  .include $ROOT/benches/measure/null_window.sp
+  let first_ok         = window_ok
+  let window_stop      = run_stop
+  .include $ROOT/benches/measure/null_window.sp
+  if (first_ok eq 1) & (window_ok eq 1)
+    let t1 = 2.8u
+    let t2 = run_stop
+    let plateau_span = window_periods * chop_period
+    set plateau_average
+    .include $ROOT/benches/measure/plateau.sp
+  else
+    echo "null: Vod still drifts over a plateau, no figure"
+  end
+
+end
 .endc

@@ -2,7 +2,7 @@
 * ramsense_amp.spice    Two-stage amplifier with both CMFB loops
 * ---------------------------------------------------------------------------
 
-.subckt ramsense_amp VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM
+.subckt ramsense_amp VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM MIDP MIDN
 
 * input stage
 XS1  VDD VSS INP INN MIDP MIDN PB NB CMC1 ramsense_stage1

@@ -9,6 +9,14 @@ XM1P  FN  INP TAIL VSS sg13_hv_nmos w=20u l=1u ng=4     $ 5 uA, weak inversion, 
 XM1N  FP  INN TAIL VSS sg13_hv_nmos w=20u l=1u ng=4     $ matches M1P
 XMT   TAIL NB VSS  VSS sg13_hv_nmos w=5u  l=2u ng=1     $ one NB unit, 10 uA
 
+* input reset
+* With EN low the modulator may leave the pair gates open for good (CHOP low,
+* no clock), so they are held at VCM, a gate-only reference, to stay defined.
+XIRP  INP  ENN VCM  VSS sg13_hv_nmos w=0.5u l=0.5u ng=1   $ minimum size, only holds a gate
+XIRPP INP  EN  VCM  VDD sg13_hv_pmos w=0.5u l=0.5u ng=1   $ minimum size
+XIRN  INN  ENN VCM  VSS sg13_hv_nmos w=0.5u l=0.5u ng=1   $ matches XIRP
+XIRNP INN  EN  VCM  VDD sg13_hv_pmos w=0.5u l=0.5u ng=1   $ matches XIRPP
+
 * folding sources, common-mode controlled
 XMFP  FP  PF  VDD  VDD sg13_hv_pmos w=3u  l=4u ng=1     $ 7.5 uA, low gm/Id keeps its noise small
 XMFN  FN  PF  VDD  VDD sg13_hv_pmos w=3u  l=4u ng=1     $ matches MFP
@@ -71,10 +79,13 @@ XRD   OUTP ENN OUTN VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XRDP  OUTP EN  OUTN VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * integrating capacitors
-XCP1  OUTP VSS cap_cmim w=25.8u l=25.8u                 $ 1 pF unit
-XCP2  OUTP VSS cap_cmim w=25.8u l=25.8u                 $ 1 pF unit
-XCN1  OUTN VSS cap_cmim w=25.8u l=25.8u                 $ 1 pF unit
-XCN2  OUTN VSS cap_cmim w=25.8u l=25.8u                 $ 1 pF unit
+* 1.4 pF a side puts the loop gain a sample near 0.7 at tt, and 0.63 to 0.73
+* over the corners, so the null settles in six chop periods and stays below
+* 1.0 down to a 24 MHz clock.
+XCP1  OUTP VSS cap_cmim w=21.6u l=21.6u                 $ 0.7 pF unit
+XCP2  OUTP VSS cap_cmim w=21.6u l=21.6u                 $ 0.7 pF unit
+XCN1  OUTN VSS cap_cmim w=21.6u l=21.6u                 $ 0.7 pF unit
+XCN2  OUTN VSS cap_cmim w=21.6u l=21.6u                 $ 0.7 pF unit
 
 * clamp bias
 XMLF  VDD VCM  LF   VSS sg13_hv_nmos w=1u  l=3u ng=1    $ follower in strong inversion, sets the clamp level

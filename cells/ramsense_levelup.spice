@@ -24,6 +24,13 @@ XMV   ZERO VDDD VSS  VSS  sg13_hv_nmos w=1u   l=0.45u           $ sinks well abo
 XMW   ZERO VSS  VDD  VDD  sg13_hv_pmos w=0.3u l=20u            $ long and narrow, about 1 uA at 3.6 V
 XMZ   Y    ZERO VSS  VSS  sg13_hv_nmos w=2u   l=0.45u           $ beats the weak latch PMOS
 
+* logic supply decoupling
+* Without it the 1 pF pin capacitance and the 1 nH pin ring near 5 GHz with
+* a Q above 100 at every logic edge. The series rppd damps the six units
+* together (about 9 pF behind 10 ohm) against the pin inductance.
+XCDD  VDDD DAMP      cap_cmim     w=30u  l=30u                 $ 1.5 pF, one sixth of the logic-supply decoupling
+XRDD  DAMP VSS  VSS  rppd         w=4u   l=1u                  $ about 60 ohm, six in parallel match sqrt(1 nH / 9 pF)
+
 * output buffers
 * OUT follows X through one inverter and OUTN through two, so the skew is
 * one inverter delay. A dummy inverter on Y matches the load on X.

@@ -4,20 +4,31 @@
 
 .subckt ramsense_null VDD VSS INP INN OUTP OUTN SMP SMPN EN ENN PB NB
 
+* sample control
+* The T-switches also conduct while EN is low, so the holds follow the reset
+* integrator and no node of the block floats. The port then starts from a
+* zero null whenever EN rises.
+XSGN1  SAMPLEN SMP  VSS   VSS  sg13_hv_nmos w=1u    l=0.45u $ NOR of SMP and ENN, minimum size
+XSGN2  SAMPLEN ENN  VSS   VSS  sg13_hv_nmos w=1u    l=0.45u $ NOR of SMP and ENN, minimum size
+XSGP1  SAMPLEN SMP  SGMID VDD  sg13_hv_pmos w=5u    l=0.4u  $ two in series, 2x the inverter PMOS
+XSGP2  SGMID   ENN  VDD   VDD  sg13_hv_pmos w=5u    l=0.4u  $ two in series, 2x the inverter PMOS
+XSGIN  SAMPLE  SAMPLEN VSS VSS sg13_hv_nmos w=1u    l=0.45u $ minimum inverter
+XSGIP  SAMPLE  SAMPLEN VDD VDD sg13_hv_pmos w=2.5u  l=0.4u  $ about 2.5x the NMOS
+
 * T-switch inputs
 * Every switch is a transmission gate. With its signal near mid-supply, an
 * open NMOS sees Vgs near -VDD/2 and an open PMOS Vsg near -VDD/2, so neither
 * leaks by subthreshold conduction.
-XS1NP  TEEP  SMP   INP   VSS  sg13_hv_nmos w=1u    l=0.5u  $ small, every edge dumps its charge into Cint
-XS1PP  TEEP  SMPN  INP   VDD  sg13_hv_pmos w=1u    l=0.5u  $ with XS2, tracks within 0.35 % at ss_hot
-XS1NN  TEEN  SMP   INN   VSS  sg13_hv_nmos w=1u    l=0.5u  $ matches XS1NP
-XS1PN  TEEN  SMPN  INN   VDD  sg13_hv_pmos w=1u    l=0.5u  $ matches XS1PP
+XS1NP  TEEP  SAMPLE   INP   VSS  sg13_hv_nmos w=1u    l=0.5u  $ small, every edge dumps its charge into Cint
+XS1PP  TEEP  SAMPLEN  INP   VDD  sg13_hv_pmos w=1u    l=0.5u  $ with XS2, tracks within 0.35 % at ss_hot
+XS1NN  TEEN  SAMPLE   INN   VSS  sg13_hv_nmos w=1u    l=0.5u  $ matches XS1NP
+XS1PN  TEEN  SAMPLEN  INN   VDD  sg13_hv_pmos w=1u    l=0.5u  $ matches XS1PP
 
 * T-switch outputs
-XS2NP  HOLDP SMP   TEEP  VSS  sg13_hv_nmos w=0.8u  l=0.5u  $ its channel charge sets the pedestal
-XS2PP  HOLDP SMPN  TEEP  VDD  sg13_hv_pmos w=0.8u  l=0.5u  $ its channel charge sets the pedestal
-XS2NN  HOLDN SMP   TEEN  VSS  sg13_hv_nmos w=0.8u  l=0.5u  $ matches XS2NP
-XS2PN  HOLDN SMPN  TEEN  VDD  sg13_hv_pmos w=0.8u  l=0.5u  $ matches XS2PP
+XS2NP  HOLDP SAMPLE   TEEP  VSS  sg13_hv_nmos w=0.8u  l=0.5u  $ its channel charge sets the pedestal
+XS2PP  HOLDP SAMPLEN  TEEP  VDD  sg13_hv_pmos w=0.8u  l=0.5u  $ its channel charge sets the pedestal
+XS2NN  HOLDN SAMPLE   TEEN  VSS  sg13_hv_nmos w=0.8u  l=0.5u  $ matches XS2NP
+XS2PN  HOLDN SAMPLEN  TEEN  VDD  sg13_hv_pmos w=0.8u  l=0.5u  $ matches XS2PP
 
 * charge dummies
 * The NMOS and PMOS channel charges cancel in common mode but their
@@ -25,19 +36,19 @@ XS2PN  HOLDN SMPN  TEEN  VDD  sg13_hv_pmos w=0.8u  l=0.5u  $ matches XS2PP
 * pedestal at vd = 0.4 V without dummies. The dummies take the charge back.
 * They are 7/8 of the switch, not 1/2, because TEE is left floating by XS1 at
 * the same edge and most of the charge of XS2 goes to the hold side.
-XDNP   HOLDP SMPN  HOLDP VSS  sg13_hv_nmos w=0.7u  l=0.5u  $ 7/8 of XS2NP
-XDPP   HOLDP SMP   HOLDP VDD  sg13_hv_pmos w=0.7u  l=0.5u  $ 7/8 of XS2PP
-XDNN   HOLDN SMPN  HOLDN VSS  sg13_hv_nmos w=0.7u  l=0.5u  $ 7/8 of XS2NN
-XDPN   HOLDN SMP   HOLDN VDD  sg13_hv_pmos w=0.7u  l=0.5u  $ 7/8 of XS2PN
+XDNP   HOLDP SAMPLEN  HOLDP VSS  sg13_hv_nmos w=0.7u  l=0.5u  $ 7/8 of XS2NP
+XDPP   HOLDP SAMPLE   HOLDP VDD  sg13_hv_pmos w=0.7u  l=0.5u  $ 7/8 of XS2PP
+XDNN   HOLDN SAMPLEN  HOLDN VSS  sg13_hv_nmos w=0.7u  l=0.5u  $ 7/8 of XS2NN
+XDPN   HOLDN SAMPLE   HOLDN VDD  sg13_hv_pmos w=0.7u  l=0.5u  $ 7/8 of XS2PN
 
 * T-switch shunts
 * A shunt turns off early in the SMP rise and on late in its fall, while the
 * series switches turn on late and off early (thresholds about a Vt from the
 * mid-supply signal), so INP is never shorted to QUIET within an edge.
-XS3NP  TEEP  SMPN  QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
-XS3PP  TEEP  SMP   QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
-XS3NN  TEEN  SMPN  QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ matches XS3NP
-XS3PN  TEEN  SMP   QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ matches XS3PP
+XS3NP  TEEP  SAMPLEN  QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
+XS3PP  TEEP  SAMPLE   QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
+XS3NN  TEEN  SAMPLEN  QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ matches XS3NP
+XS3PN  TEEN  SAMPLE   QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ matches XS3PP
 
 * hold capacitors
 XCHP   HOLDP VSS               cap_cmim w=11.5u l=11.5u    $ 200 fF, bottom plate on VSS

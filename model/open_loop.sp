@@ -8,20 +8,23 @@ ramsense open-loop gain for the model fit
 * keeps the instance names of the fixture (XDUT, XAMP), so the starting
 * guesses of the testbenches find the same nets.
 
+.include $ROOT/cells/ramsense_null_loop.spice
 .include $ROOT/cells/ramsense_amp.spice
 .include $ROOT/benches/board.sp
+.include $ROOT/benches/logic.sp
 
 * ---------------------------------------------------------------------------
 * Amplifier with the feedback opened above DC
 * ---------------------------------------------------------------------------
 
-.subckt open_top VDD VSS INP INN IINP IINN OUTP OUTN IBIAS
-XAMP  VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM ramsense_amp
+.subckt open_top VDD VSS INP INN IINP IINN OUTP OUTN IBIAS VDDD PHA PHB DMA DMB SMP EN
+XAMP  VDD VSS INP INN OUTP OUTN PB NB VCM1 VOCM MIDP MIDN ramsense_amp
 XFB   IINP IINN OUTP OUTN VSS                   ramsense_feedback
 XBIAS VDD VSS IBIAS PB NB VCM1 VOCM             ramsense_bias
+XNL   VDD VSS VDDD INP INN MIDP MIDN PB NB VCM1 PHA PHB DMA DMB SMP EN ramsense_null_loop
 .ends open_top
 
-XDUT  vdd 0 inp inn iinp iinn outp outn ibias  open_top
+XDUT  vdd 0 inp inn iinp iinn outp outn ibias vddd pha phb dma dmb smp en open_top
 
 * The chokes close the loop at DC, so the operating point is the closed
 * loop's, and the coupling capacitors drive the inputs above 1 Hz. The

@@ -14,7 +14,7 @@
 .nodeset v(xdut.vcm1)={0.5*vdd}  v(xdut.vocm)={0.55*vdd}  v(xdut.pb)={vdd-0.94}  v(xdut.nb)=0.87
 
 * stage 1
-.nodeset v(xdut.xamp.midp)={0.49*vdd}  v(xdut.xamp.midn)={0.49*vdd}
+.nodeset v(xdut.midp)={0.49*vdd}  v(xdut.midn)={0.49*vdd}
 .nodeset v(xdut.xamp.xs1.ta)={vdd-0.85}  v(xdut.xamp.xs1.tb)={vdd-0.85}
 .nodeset v(xdut.xamp.xs1.ba)=0.78  v(xdut.xamp.xs1.bb)=0.78  v(xdut.xamp.xs1.dp)={0.5*vdd-0.98}  v(xdut.xamp.xs1.dn)={0.5*vdd-0.98}
 .nodeset v(xdut.xamp.xs1.sa)={0.5*vdd-0.18}  v(xdut.xamp.xs1.sb)={0.5*vdd-0.18}
@@ -31,3 +31,14 @@
 * CMFB error amplifiers
 .nodeset v(xdut.xamp.xc1.side)={vdd-0.91}  v(xdut.xamp.xc1.ref)={vdd-1.01}  v(xdut.xamp.xc1.tail)={0.5*vdd-0.85}
 .nodeset v(xdut.xamp.xc2.side)={vdd-0.97}  v(xdut.xamp.xc2.ref)={vdd-0.98}  v(xdut.xamp.xc2.tail)={0.55*vdd-0.87}
+
+* null loop, off in the continuous mode: level shifters low, watchdog timed
+* out, integrator and holds reset near the integrator common mode
+.nodeset v(xdut.xnl.pha)=0  v(xdut.xnl.phb)=0  v(xdut.xnl.dma)=0  v(xdut.xnl.dmb)=0
+.nodeset v(xdut.xnl.smp)=0  v(xdut.xnl.enl)=0  v(xdut.xnl.en)=0   v(xdut.xnl.enn)={vdd}
+.nodeset v(xdut.xnl.phan)={vdd}  v(xdut.xnl.phbn)={vdd}  v(xdut.xnl.dman)={vdd}
+.nodeset v(xdut.xnl.dmbn)={vdd}  v(xdut.xnl.smpn)={vdd}  v(xdut.xnl.enln)={vdd}
+.nodeset v(xdut.xnl.xwd.tima)={vdd}  v(xdut.xnl.xwd.timb)={vdd}
+.nodeset v(xdut.xnl.chp)={0.5*vdd}  v(xdut.xnl.chn)={0.5*vdd}
+.nodeset v(xdut.xnl.intp)={0.49*vdd}  v(xdut.xnl.intn)={0.49*vdd}  v(xdut.xnl.xaux.dump)={0.49*vdd}
+.nodeset v(xdut.xnl.xaux.xp)={0.49*vdd}  v(xdut.xnl.xaux.xn)={0.49*vdd}

@@ -13,13 +13,24 @@ let ip[0] = ip1
 let ip[1] = ip2
 
 * values on each plateau, each measure checked
+* With the variable plateau_average set, each value is the mean over the
+* span plateau_span that ends at the plateau time, in place of the value
+* at that time.
 let k = 0
 let found = 0
 foreach when $&t1 $&t2
-  meas tran mvp find v(iinp) at=$when
-  meas tran mvn find v(iinn) at=$when
-  meas tran mop find v(outp) at=$when
-  meas tran mon find v(outn) at=$when
+  if $?plateau_average
+    let plateau_from = $when - plateau_span
+    meas tran mvp avg v(iinp) from=$&plateau_from to=$when
+    meas tran mvn avg v(iinn) from=$&plateau_from to=$when
+    meas tran mop avg v(outp) from=$&plateau_from to=$when
+    meas tran mon avg v(outn) from=$&plateau_from to=$when
+  else
+    meas tran mvp find v(iinp) at=$when
+    meas tran mvn find v(iinn) at=$when
+    meas tran mop find v(outp) at=$when
+    meas tran mon find v(outn) at=$when
+  end
   if length(mvp) = 1 and length(mvn) = 1 and length(mop) = 1 and length(mon) = 1
     let vp[k] = mvp
     let vn[k] = mvn

@@ -10,6 +10,12 @@ let settle_vod_band = 20m
 * state entered at the last point says nothing about staying there.
 let settle_hold = 5u
 
+* The chopped mode settles to 1 mV, and holds it for eight chop periods.
+if $?settle_chopped
+  let settle_vod_band = 1m
+  let settle_hold     = 2u
+end
+
 * settled state, point by point
 let settle_target = output_cm_ratio * supply_voltage[length(supply_voltage) - 1]
 let settle_good   = (abs((output_p + output_n)/2 - settle_target) lt settle_cm_band) & (abs(output_p - output_n) lt settle_vod_band) & core_good
