@@ -20,6 +20,10 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 sim: layout
 	signoff sim signoff/ramsense.toml tran --corner tt --at chop=0
 
+# main function at typical, chopper-stabilised mode, with the logic in d_cosim
+sim-chopped: layout logic
+	signoff sim signoff/ramsense.toml tran --corner tt --at chop=1
+
 # drawn core blocks
 # Each block is drawn in a folder of its own, because the generated device
 # cells of two blocks may share names.
@@ -82,7 +86,7 @@ rules: layout
 test:
 	tclsh tests/run.tcl
 
-signoff: layout
+signoff: layout logic
 	@echo "== signoff/pending"; cat signoff/pending
 	@failed=""; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

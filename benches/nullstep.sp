@@ -42,7 +42,7 @@ if chop eq 0
   quit
 end
 
-let run_stop = 7.3u
+let run_stop = 8.3u
 .include $ROOT/benches/measure/chop_run.sp
 .include $ROOT/benches/measure/op_start.sp
 
@@ -70,15 +70,12 @@ while k < step_periods
   unlet step_mean
   let k = k + 1
 end
-let window_stop = step_two
-.include $ROOT/benches/measure/null_window.sp
-let after_ok = window_ok
+.include $ROOT/benches/measure/null_step.sp
+
 let window_stop = run_stop
 .include $ROOT/benches/measure/null_window.sp
-let large_ok = window_ok
+let large_ok  = window_ok
 let large_vod = window_vod
-
-.include $ROOT/benches/measure/null_step.sp
 .include $ROOT/benches/measure/null_range.sp
 .endc
 .end

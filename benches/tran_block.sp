@@ -11,6 +11,11 @@ ramsense tran full-scale step, one block drawn
 .include $ROOT/cells/ramsense_cmfb2.spice
 .include $ROOT/cells/ramsense_bias.spice
 .include $ROOT/cells/ramsense_feedback.spice
+.include $ROOT/cells/ramsense_modulator.spice
+.include $ROOT/cells/ramsense_aux.spice
+.include $ROOT/cells/ramsense_null.spice
+.include $ROOT/cells/ramsense_levelup.spice
+.include $ROOT/cells/ramsense_watchdog.spice
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/tran_stimulus.sp
 .end

@@ -5,24 +5,31 @@
 .subckt ramsense_null VDD VSS INP INN OUTP OUTN SMP SMPN EN ENN PB NB
 
 * sample control
-* The T-switches also conduct while EN is low, so the holds follow the reset
-* integrator and no node of the block floats. The port then starts from a
-* zero null whenever EN rises.
+* With EN low the output gates and shunts close and the input gates open, so
+* the holds sit at QUIET, a zero null, without seeing an integrator that a
+* stopped clock may have wound up. No node of the block floats, and the port
+* starts from a zero null whenever EN rises.
 XSGN1  SAMPLEN SMP  VSS   VSS  sg13_hv_nmos w=1u    l=0.45u $ NOR of SMP and ENN, minimum size
 XSGN2  SAMPLEN ENN  VSS   VSS  sg13_hv_nmos w=1u    l=0.45u $ NOR of SMP and ENN, minimum size
 XSGP1  SAMPLEN SMP  SGMID VDD  sg13_hv_pmos w=5u    l=0.4u  $ two in series, 2x the inverter PMOS
 XSGP2  SGMID   ENN  VDD   VDD  sg13_hv_pmos w=5u    l=0.4u  $ two in series, 2x the inverter PMOS
 XSGIN  SAMPLE  SAMPLEN VSS VSS sg13_hv_nmos w=1u    l=0.45u $ minimum inverter
 XSGIP  SAMPLE  SAMPLEN VDD VDD sg13_hv_pmos w=2.5u  l=0.4u  $ about 2.5x the NMOS
+XSIN1  INPUTN  SMP  SIMID VSS  sg13_hv_nmos w=2u    l=0.45u $ NAND of SMP and EN, two in series
+XSIN2  SIMID   EN   VSS   VSS  sg13_hv_nmos w=2u    l=0.45u $ NAND of SMP and EN, two in series
+XSIP1  INPUTN  SMP  VDD   VDD  sg13_hv_pmos w=2.5u  l=0.4u  $ one of two in parallel
+XSIP2  INPUTN  EN   VDD   VDD  sg13_hv_pmos w=2.5u  l=0.4u  $ one of two in parallel
+XSIIN  INPUT   INPUTN VSS VSS  sg13_hv_nmos w=1u    l=0.45u $ minimum inverter
+XSIIP  INPUT   INPUTN VDD VDD  sg13_hv_pmos w=2.5u  l=0.4u  $ about 2.5x the NMOS
 
 * T-switch inputs
 * Every switch is a transmission gate. With its signal near mid-supply, an
 * open NMOS sees Vgs near -VDD/2 and an open PMOS Vsg near -VDD/2, so neither
 * leaks by subthreshold conduction.
-XS1NP  TEEP  SAMPLE   INP   VSS  sg13_hv_nmos w=1u    l=0.5u  $ small, every edge dumps its charge into Cint
-XS1PP  TEEP  SAMPLEN  INP   VDD  sg13_hv_pmos w=1u    l=0.5u  $ with XS2, tracks within 0.35 % at ss_hot
-XS1NN  TEEN  SAMPLE   INN   VSS  sg13_hv_nmos w=1u    l=0.5u  $ matches XS1NP
-XS1PN  TEEN  SAMPLEN  INN   VDD  sg13_hv_pmos w=1u    l=0.5u  $ matches XS1PP
+XS1NP  TEEP  INPUT    INP   VSS  sg13_hv_nmos w=1u    l=0.5u  $ small, every edge dumps its charge into Cint
+XS1PP  TEEP  INPUTN   INP   VDD  sg13_hv_pmos w=1u    l=0.5u  $ with XS2, tracks within 0.35 % at ss_hot
+XS1NN  TEEN  INPUT    INN   VSS  sg13_hv_nmos w=1u    l=0.5u  $ matches XS1NP
+XS1PN  TEEN  INPUTN   INN   VDD  sg13_hv_pmos w=1u    l=0.5u  $ matches XS1PP
 
 * T-switch outputs
 XS2NP  HOLDP SAMPLE   TEEP  VSS  sg13_hv_nmos w=0.8u  l=0.5u  $ its channel charge sets the pedestal
@@ -45,25 +52,31 @@ XDPN   HOLDN SAMPLE   HOLDN VDD  sg13_hv_pmos w=0.7u  l=0.5u  $ 7/8 of XS2PN
 * A shunt turns off early in the SMP rise and on late in its fall, while the
 * series switches turn on late and off early (thresholds about a Vt from the
 * mid-supply signal), so INP is never shorted to QUIET within an edge.
-XS3NP  TEEP  SAMPLEN  QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
-XS3PP  TEEP  SAMPLE   QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
-XS3NN  TEEN  SAMPLEN  QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ matches XS3NP
-XS3PN  TEEN  SAMPLE   QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ matches XS3PP
+XS3NP  TEEP  INPUTN   QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
+XS3PP  TEEP  INPUT    QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ only holds TEE, minimum size
+XS3NN  TEEN  INPUTN   QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ matches XS3NP
+XS3PN  TEEN  INPUT    QUIET VDD  sg13_hv_pmos w=0.5u  l=0.5u  $ matches XS3PP
 
 * hold capacitors
 XCHP   HOLDP VSS               cap_cmim w=11.5u l=11.5u    $ 200 fF, bottom plate on VSS
 XCHN   HOLDN VSS               cap_cmim w=11.5u l=11.5u    $ 200 fF, bottom plate on VSS
 
 * quiet level
-XMQS   QUIET PGATE VDD   VDD  sg13_hv_pmos w=1.5u  l=2u    $ 1/10 of a PB unit, 1 uA, off with EN low
+XMQS   QUIET PB    VDD   VDD  sg13_hv_pmos w=1.5u  l=2u    $ 1/10 of a PB unit, 1 uA, on in both states of EN
 XMQ1   QUIET QUIET QMID  VSS  sg13_hv_nmos w=2u    l=2u    $ two diodes put QUIET near VDD/2
 XMQ2   QMID  QMID  VSS   VSS  sg13_hv_nmos w=2u    l=2u    $ lower diode of the stack
 
 * tail gate switches
+* The port turns on at once, from a zero null, but off slowly. Cut at once,
+* a held null steps a current into the stage-1 outputs, whose Miller
+* integrator lets Vod overshoot its new value by about 75 % before the
+* closed loop catches up (13 mV against 7.4 mV in the clockstop bench).
 XNPASS NGATE EN    NB    VSS  sg13_hv_nmos w=1u    l=0.5u  $ passes NB with EN high
-XNOFF  NGATE ENN   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  $ grounds the NMOS tails with EN low
+XNOFF  NGATE ENN   VSS   VSS  sg13_hv_nmos w=0.5u  l=40u   $ weak, with XCNG ramps the NMOS tails off over about 100 ns
+XCNG   NGATE VSS               cap_cmim w=18.3u l=18.3u    $ 0.5 pF, slows the turn-off
 XPPASS PGATE ENN   PB    VDD  sg13_hv_pmos w=2u    l=0.5u  $ passes PB with EN high
-XPOFF  PGATE EN    VDD   VDD  sg13_hv_pmos w=2u    l=0.5u  $ lifts the PMOS tails to VDD with EN low
+XPOFF  PGATE EN    VDD   VDD  sg13_hv_pmos w=0.5u  l=40u   $ weak, with XCPG ramps the PMOS tails off
+XCPG   PGATE VDD               cap_cmim w=18.3u l=18.3u    $ 0.5 pF, slows the turn-off
 
 * NMOS pair
 * A hold voltage V(INP) - V(INN) above zero steers the NMOS current onto OUTN

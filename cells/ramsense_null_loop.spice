@@ -14,10 +14,10 @@ XLSMP VDD VSS VDDD SMP_IN SMP SMPN ramsense_levelup
 XLEN  VDD VSS VDDD EN_IN  ENL ENLN ramsense_levelup
 
 * watchdog
-XWD   VDD VSS PHA PHB ENL EN ENN PB ramsense_watchdog
+XWD   VDD VSS PHA PHB ENL EN ENN PB PHAG PHAGN PHBG PHBGN ramsense_watchdog
 
 * chopped path
-XMOD  VDD VSS INP INN CHP CHN PHA PHAN PHB PHBN ramsense_modulator
+XMOD  VDD VSS INP INN CHP CHN PHAG PHAGN PHBG PHBGN ramsense_modulator
 XAUX  VDD VSS CHP CHN INTP INTN DMA DMAN DMB DMBN EN ENN PB NB VCM ramsense_aux
 XNUL  VDD VSS INTP INTN MIDP MIDN SMP SMPN EN ENN PB NB ramsense_null
 

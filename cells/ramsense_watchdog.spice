@@ -2,7 +2,7 @@
 * ramsense_watchdog.spice    Clock watchdog on the chopper phases
 * ---------------------------------------------------------------------------
 
-.subckt ramsense_watchdog VDD VSS PHA PHB ENIN EN ENN PB
+.subckt ramsense_watchdog VDD VSS PHA PHB ENIN EN ENN PB PHAG PHAGN PHBG PHBGN
 
 * phase timers
 * Each capacitor charges from a PB copy while its phase is low and is
@@ -33,5 +33,22 @@ XGP3  ENN  LIVEB VDD  VDD sg13_hv_pmos w=1.2u l=0.45u          $ one of three in
 * output driver
 XEN   EN   ENN  VSS  VSS  sg13_hv_nmos w=1u   l=0.45u          $ drives the reset and tail switches
 XEP   EN   ENN  VDD  VDD  sg13_hv_pmos w=2.5u l=0.4u           $ about 2.5x the NMOS
+
+* gated phases for the modulator
+* With EN low the aux inputs are held at VCM, so a modulator left closed by a
+* stopped clock would join both virtual grounds to VCM1. The modulator
+* therefore takes each phase through EN, and opens whenever EN is low.
+XPAN1 PHAGN PHA  GA   VSS sg13_hv_nmos w=2u   l=0.45u          $ NAND of PHA and EN, two in series
+XPAN2 GA    EN   VSS  VSS sg13_hv_nmos w=2u   l=0.45u          $ NAND of PHA and EN, two in series
+XPAP1 PHAGN PHA  VDD  VDD sg13_hv_pmos w=2.5u l=0.4u           $ one of two in parallel
+XPAP2 PHAGN EN   VDD  VDD sg13_hv_pmos w=2.5u l=0.4u           $ one of two in parallel
+XPAIN PHAG  PHAGN VSS VSS sg13_hv_nmos w=1u   l=0.45u          $ drives the modulator gates of phase A
+XPAIP PHAG  PHAGN VDD VDD sg13_hv_pmos w=2.5u l=0.4u           $ about 2.5x the NMOS
+XPBN1 PHBGN PHB  GB   VSS sg13_hv_nmos w=2u   l=0.45u          $ matches XPAN1
+XPBN2 GB    EN   VSS  VSS sg13_hv_nmos w=2u   l=0.45u          $ matches XPAN2
+XPBP1 PHBGN PHB  VDD  VDD sg13_hv_pmos w=2.5u l=0.4u           $ matches XPAP1
+XPBP2 PHBGN EN   VDD  VDD sg13_hv_pmos w=2.5u l=0.4u           $ matches XPAP2
+XPBIN PHBG  PHBGN VSS VSS sg13_hv_nmos w=1u   l=0.45u          $ matches XPAIN
+XPBIP PHBG  PHBGN VDD VDD sg13_hv_pmos w=2.5u l=0.4u           $ matches XPAIP
 
 .ends ramsense_watchdog

@@ -177,7 +177,24 @@ of 2·Cpar/Cint a period, 1.0 % with the first sizes. Smaller cascodes, sense
 gates and minimum-width switches brought it to 0.6 to 0.9 %. It is not fixed
 (Section 6).
 
-6. Open items
+6. Changes in the null loop
+===========================
+
+Two changes were made when the block went into the amplifier, and the
+figures of Section 3 are from the block before them.
+
+* Each integrator node carries 1.4 pF (two 0.7 pF units) in place of 2 pF.
+  The loop gain a sample rose from about 0.5 to 0.69 at tt (nullstep bench,
+  ``signoff sim signoff/ramsense.toml nullstep --corner tt``), so the null
+  settles within six chop periods. The leak of Section 5 and the ramp both
+  scale with 1/Cint, so the residual it leaves is unchanged.
+* While EN is low, the pair gates INP and INN are held at VCM by minimum
+  transmission gates. With CHOP low and no clock the modulator leaves them
+  open for good, and the operating point of the whole amplifier did not
+  converge with them floating. The block bench's rshunt of Section 4 is not
+  used in the amplifier's benches.
+
+7. Open items
 =============
 
 The leak of Section 5 limits the effective gain of the integrator to about

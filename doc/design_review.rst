@@ -7,7 +7,8 @@ ramsense design review record
 
 The failing cases below were found in the plan before design work began,
 in a second reading of the plan against the specification, and in a third
-reading of the plan for the chopper-stabilised mode (R13 to R17). The rows
+reading of the plan for the chopper-stabilised mode (R13 to R17), and in a
+reading of the drawn amplifier's offset distribution (R18). The rows
 L1 to L6 were met while the blocks were drawn. The table
 holds every case that held for the plan, its severity, the fix that was
 built, and the bench or test that covers it. Benches are named as in
@@ -136,32 +137,36 @@ signoff/ramsense.toml.
        hours.
      - blocker
      - A measured table of runs × points × ms a point is kept for every
-       bench, and today's CI was brought to 46 CPU-minutes by that table
-       (one transient a tone case at 32 points a period, shorter tran, slew,
-       startup and model runs, operating points without fallbacks). The
-       chopped rows get their share of the 150 CPU-minutes before their
-       benches are written.
+       bench (section 7 of the design notes). Each chopped case is one
+       transient from its operating point at reltol 1e-3, with the logic in
+       d_cosim from the flow's netlist, the null acquired in six chop
+       periods (g near 0.7), windows of two to four whole periods, and tone
+       resolution only from the tone's start. The table still exceeds the
+       90 CPU-minutes that the chopped rows are given (section 7).
      - section 7 of the design notes against the CPU time that .ci/run
-       prints. The chopped benches' share is open until they are built.
+       prints.
    * - R14
      - The null loop gain a sample scales with 1/fCLK and with the charge
        sharing of the hold, so at the low end of a wide clock range the
        loop toggles.
      - major
-     - CLK is held to 24 to 40 MHz and g, charge sharing included, to 0.3
-       to 1.0 over the corners and that range. Not built yet.
-     - nullstep at every corner in CI and at 24 and 40 MHz at the corners of
-       highest and lowest g in the crossings record. Pending
-       (stability_null, ramsense_null_loop).
+     - CLK is held to 24 to 40 MHz, and g, charge sharing included, is
+       0.73 at tt by hand and 0.69 simulated, 0.62 to 0.77 over the corners
+       at 32 MHz by the block figures (doc/null_loop.rst, Section 4).
+     - nullstep (stability_null) at every corner in CI. The crossings
+       record at 24 and 40 MHz is not run yet, and the hand figure at
+       24 MHz reaches 1.03 at the corner of highest g.
    * - R15
      - A single null pair pushes half its tail into each stage-1 output as
        common-mode current, which takes CMFB1's range and steps the common
        mode at every EN edge.
      - major
      - A common-mode-neutral null port of complementary pairs with equal
-       tails, sized from Gm1 at ff_cold. Not built yet.
-     - the chopped offset bench, which prints CMFB1's side current and needs
-       5 to 15 uA in every sample. Pending (offset_chopped, ramsense_null).
+       tails (2/3 PB unit against 0.7 NB unit), sized from Gm1 at ff_cold
+       (doc/null.rst).
+     - the chopped offset bench, which prints CMFB1's side current and
+       withholds its figure outside 5 to 15 uA, in every one of the 30
+       samples (offset_chopped).
    * - R16
      - The Rf pair's mismatch puts I_cm × (Rf_n − Rf_p) on the output, which
        the null cannot see, at 0.31 mV sigma for the first Rf.
@@ -170,18 +175,28 @@ signoff/ramsense.toml.
        dummies (doc/feedback_layout.rst). The term fell from 0.30 to
        0.12 mV rms and from 0.71 to 0.32 mV worst over the 30 samples, and
        ac and loops were rerun with the drawn block.
-     - offset at chop = 0 prints the term of each sample (section 8 of the
-       design notes). offset at chop = 1 over 30 samples is pending
-       (offset_chopped).
+     - offset at chop = 0 and at chop = 1 print the term of each sample
+       beside its offset (offset_chopped over 30 samples).
    * - R17
      - A clock that stops inside a demodulator window lets the integrator
        rail, and the restart samples the railed value into the null.
      - minor
-     - A clock watchdog forces EN low after about four periods without an
-       edge, Cint is clamped to the null port's range, and the hold uses
-       T-switches. Not built yet.
-     - the clockstop bench, a 5 us stop inside a window, abs(Vod) at most
-       12 mV throughout. Pending (ramsense_watchdog, ramsense_null_loop).
+     - A clock watchdog (timeout 2.5 us at tt) drops EN, which resets the
+       integrator, puts the holds at the null port's quiet level, opens the
+       modulator and ramps the port off over about 100 ns. Cint is clamped
+       to about ±0.48 V, and the hold uses T-switches.
+     - the clockstop bench, a 5 us stop inside a DMA window, abs(Vod) at
+       most 12 mV (own row clockstop_chopped, tt).
+   * - R18
+     - The 30 locked seeds understate the continuous offset (4.27 mV sigma
+       over 300 samples, worst 11.96 mV), so a null range of ±15 mV
+       input-referred is too small.
+     - major
+     - The null port reaches 12.8 uA a side at ff_cold, 25.2 mV at the input
+       (doc/null.rst), against at least ±20 mV.
+     - nullstep prints range_residual_uv after a step of 10.2 uA a side,
+       20 mV at the input at ff_cold, at every corner. The make target for
+       the offset over 300 samples is not built yet.
    * - L1
      - Magic writes rppd and rhigh without the EXTBlock marker, and rhigh
        without nSD, so LVS of a drawn block finds no resistor and reads the

@@ -328,7 +328,23 @@ Quiet level too high. The first quiet stack of two 1u/4u NMOS diodes sat at
 2.04 V at tt, closer to VDD than the signal. Diodes of 2u/2u put it at
 1.64 V.
 
-6. Open items
+6. Change in the null loop
+==========================
+
+When the block went into the amplifier, the hold nodes floated at the
+operating point while SMP and EN were low, and Newton iteration failed on
+every continuous-mode bench. While EN is low the output gates XS2 and the
+shunts XS3 now conduct and the input gates XS1 are open (XS2 on SMP or not
+EN, XS1 on SMP and EN, XS3 on the complement of XS1), so each hold sits at
+QUIET, whose source now stays on in both states of EN. The port then
+starts from a zero null when EN rises. A first version closed the whole
+T-switch on EN low, which tied the holds to an integrator that a stopped
+clock had wound up while the port was still turning off, and the clockstop
+bench read a 13 mV spike at the falling EN edge. The figures of Section 4
+are from the block before these changes, which leave the hold with EN high
+as it was.
+
+7. Open items
 =============
 
 The following are not covered by this first cut.

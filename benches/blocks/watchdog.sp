@@ -30,7 +30,7 @@ VPB  phb_run 0 pulse(0 {vdd} {4 * slot} 1n 1n {3 * slot - 1n} {per})
 BPA  pha 0 v = (time < stop || time > restart) ? v(pha_run) : vdd
 BPB  phb 0 v = (time < stop || time > restart) ? v(phb_run) : 0
 VEN  enin 0 {vdd}
-X1   vdd 0 pha phb enin en enn pb ramsense_watchdog
+X1   vdd 0 pha phb enin en enn pb phag phagn phbg phbgn ramsense_watchdog
 
 .csparam vdd_level = {vdd}
 .csparam stop_time = {stop}

@@ -37,6 +37,7 @@
 .nodeset v(xdut.xnl.pha)=0  v(xdut.xnl.phb)=0  v(xdut.xnl.dma)=0  v(xdut.xnl.dmb)=0
 .nodeset v(xdut.xnl.smp)=0  v(xdut.xnl.enl)=0  v(xdut.xnl.en)=0   v(xdut.xnl.enn)={vdd}
 .nodeset v(xdut.xnl.phan)={vdd}  v(xdut.xnl.phbn)={vdd}  v(xdut.xnl.dman)={vdd}
+.nodeset v(xdut.xnl.phag)=0  v(xdut.xnl.phbg)=0  v(xdut.xnl.phagn)={vdd}  v(xdut.xnl.phbgn)={vdd}
 .nodeset v(xdut.xnl.dmbn)={vdd}  v(xdut.xnl.smpn)={vdd}  v(xdut.xnl.enln)={vdd}
 .nodeset v(xdut.xnl.xwd.tima)={vdd}  v(xdut.xnl.xwd.timb)={vdd}
 .nodeset v(xdut.xnl.chp)={0.5*vdd}  v(xdut.xnl.chn)={0.5*vdd}

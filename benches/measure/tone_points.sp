@@ -7,8 +7,10 @@
 * tone's start on, so the run is stepped at the clock's resolution before
 * the tone and at the tone's after it.
 
+* A .param line inside .if holds whichever way the test goes, so the tone
+* start is chosen by an expression.
+.param tone_delay = {chop > 0.5 ? 2.3u : tone_quiet_periods / ftone}
 .if (chop > 0.5)
-.param tone_delay = 2.3u
 VTONEBP1 tone_bp1 0 pulse(0 1 {tone_delay}                {0.25 / ftone} {0.25 / ftone} {0.25 / ftone} {1 / ftone})
 VTONEBP2 tone_bp2 0 pulse(0 1 {tone_delay + 0.125 / ftone} {0.25 / ftone} {0.25 / ftone} {0.25 / ftone} {1 / ftone})
 RTONEBP1 tone_bp1 0 1k

@@ -1,0 +1,151 @@
+============================
+Null loop and level shifters
+============================
+
+1. Design
+=========
+
+The null loop (ramsense_null_loop) is the last instance of the top level,
+after the amplifier, the feedback network and the bias block, so every
+mismatch sample draws the same values for those blocks as before the loop
+was added, and the continuous offsets of the locked seeds are unchanged
+(samples 1 and 2: 4.461 and 6.369 mV, against 4.461 and 6.369 mV at commit
+cf39337). It contains six level shifters, the clock watchdog, the modulator,
+the aux block and the null port (doc/aux.rst, doc/null.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - ramsense_levelup
+     - VDDD to VDD shifter: an inverter on VDDD, wide sg13_hv pull-downs
+       against a weak PMOS latch, and two output inverters on VDD
+   * - ramsense_watchdog
+     - two phase timers, each emptied while its phase is high and charged
+       from a PB copy while it is low, a NAND of ENIN and both timers, and
+       the modulator phases gated by EN
+   * - ramsense_null_loop
+     - level: level shifters, watchdog, modulator, aux and null port
+
+The ports of the watchdog carry PB for the timer current and the four
+gated modulator phases PHAG, PHAGN, PHBG and PHBGN beyond those of the
+architecture's table, and the aux block carries VCM, tied to VCM1.
+
+2. Level shifter
+================
+
+The pull-downs see about 1.08 V of gate drive at the slow corner, so they
+are 4u/0.45u against latch PMOS of 0.5u/1u. OUT follows the pulled-down node
+through one inverter and OUTN through two, so true and complement differ by
+one inverter delay. A detector (XMV on VDDD, a long PMOS pull-up) drags the
+latch to OUT low whenever VDDD is absent. Each shifter also carries 1.5 pF
+of VDDD decoupling behind about 60 ohm (Section 5).
+
+The table below gives the circuit of benches/blocks/levelup.sp with its
+.lib lines and parameters set to each condition (100 fF on each output,
+before the decoupling of Section 5 was added, runs not kept). The delay is
+the worst of the four edges of OUT and OUTN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Delay, worst edge (ns)
+     - True against complement (ns)
+   * - ss, 3.0 V, VDDD 1.08 V, −40 °C
+     - 2.23
+     - 0.57
+   * - ss, 3.0 V, VDDD 1.08 V, 125 °C
+     - 3.03
+     - 0.76
+   * - ss, 3.6 V, VDDD 1.08 V, −40 °C
+     - 2.11
+     - 0.50
+   * - ss, 3.6 V, VDDD 1.08 V, 125 °C
+     - 2.78
+     - 0.65
+   * - tt, 3.3 V, VDDD 1.2 V, 27 °C
+     - 2.16
+     - 0.59
+
+Every case flips, within the 5 ns and 1 ns of the architecture's budget.
+With VDDD at 0 V and VDD at 3.6 V the output sits at 0 V. Each shifter draws
+about 2 uA from VDD with VDDD present and its input static (ss, 3.6 V,
+−40 °C).
+
+3. Watchdog
+===========
+
+Each timer is 1.2 pF charged by 0.67 uA (1/15 of a PB unit). The longest
+time that either phase stays low is five slots, 1.67 us at DIV 3 and 24 MHz,
+so the timeout must lie above that and well below the 5 us stop of the
+clockstop bench. The block bench benches/blocks/watchdog.sp gave a timeout
+of 2.51 us at tt, and 2.23 to 2.68 us at ss_hot, ss_cold and ff_cold with
+the clock stopped in either phase (runs not kept, before the gated phases
+were added). With a chop period of 2.667 us and no stop, EN never fell at
+ss_hot or ff_cold. After the restart EN rises with the next edges of both
+phases.
+
+4. Loop gain
+============
+
+The gain a sample is g = 2 gm_aux Twindow (Gm_null / Gm1) / (Cint + Chold).
+With gm_aux = 91 uS, Twindow = 62.5 ns, Gm_null / Gm1 = 0.106 (small signal,
+doc/null.rst), Cint = 1.4 pF and Chold = 0.26 pF (the hold with its
+switches), the hand figure is 0.73 at tt. The nullstep bench at tt read
+0.69 and an overshoot of 0.0005 % (Section 6 of the design notes). Over the
+corners the block figures give gm_aux from 0.71 to 1.33 times tt and
+Gm_null / Gm1 from 0.80 to 1.22 times tt, and their products 0.90 to 1.06,
+so g lies within 0.62 to 0.77 at 32 MHz, 0.50 to 0.62 at 40 MHz and 0.83 to
+1.03 at 24 MHz. The last figure is above 1.0 at the corner of highest g, a
+small overshoot, and the crossings record at 24 and 40 MHz is not yet run.
+
+5. Design failures
+==================
+
+Logic-supply ringing. The first chopped run took 98,222 time points for
+2 us. Every edge of the lv input inverters rang the VDDD pin model (1 nH and
+1 pF, 0.2 ohm, about 5 GHz with a Q above 100) for 15 ns. A damped
+decoupling of 1.5 pF behind about 60 ohm in each shifter (9 pF behind
+10 ohm for the six) brought the same run to 2,677 points for 0.6 us against
+23,303 before. ngspice's XSPICE default of trtol = 1 added the rest
+(1,790 points with xtrtol = 7, the analog default, which signoff/ramsense.toml
+now sets).
+
+Floating nodes at the operating point. With the loop attached and off, no
+continuous bench found its operating point (gmin and source stepping
+failed). The aux pair gates are left open by a modulator that never
+switches, and the null holds are left open by an SMP that never rises. The
+aux block now holds its inputs at VCM while EN is low, the null port holds
+its holds at its quiet level while EN is low (doc/null.rst, Section 6), and
+benches/measure/nodeset.sp seeds the loop's nodes. The dc bench then
+converged by Newton alone.
+
+A spike at the falling EN edge. The first clockstop run read 13.05 mV at
+4.81 us, 10 ns after the watchdog dropped EN, against 7.44 mV of continuous
+offset from the bench current. The holds had been joined to the integrator,
+which the stopped clock had wound up, before the port had turned off. The
+holds now go to the quiet level instead.
+
+Virtual grounds joined through VCM1. In the first clockstop run the
+watchdog dropped EN while the stopped logic held PHA high, so the modulator
+joined IINP and IINN to the aux inputs, which EN low holds at VCM1. The
+modulator now takes its phases through EN (Section 1).
+
+One analysis a process. Icarus in d_cosim runs once a process, so an op or
+an AC run ahead of the chopped transient leaves the transient without its
+logic. A chopped bench checks its operating point from the first point of
+its transient (benches/measure/op_start.sp), and a tone bench builds its
+deck without the logic (logic_live = 0) for the operating-point check and
+the tone calibration, and with it (alterparam and reset) for the transient.
+
+A .param line inside a false .if. ngspice applies every .param line,
+whichever way its .if goes. The chopped step time and tone start were first
+set that way, and the continuous runs took them too. They are now set by
+conditional expressions.
+
+Timestep too small at the first EN edge. With reltol at 1e-3 the
+full-scale tran run stopped there on the node between the bias-tee choke and
+the pin inductance. A charge tolerance of 1e-16 lets it through
+(benches/measure/chop_run.sp).

@@ -52,6 +52,59 @@ datasheet is doc/datasheet.rst.
 
 The sign convention is V(OUTP) − V(OUTN) = +Rf × (I into IINP − I into IINN).
 
+In the chopper-stabilised mode (CHOP high) the continuous amplifier stays the
+signal path, and a null loop removes its offset. A modulator chops the input
+error V(IINP) − V(IINN) into an auxiliary transconductor, whose demodulated
+current is integrated on 1.4 pF a side during two-cycle windows. Once a chop
+period a T-switch sample-and-hold passes the integrated voltage to a
+common-mode-neutral null port (complementary pairs with equal tails) on the
+stage-1 outputs MIDP and MIDN. The chopper logic (rtl/ramsense_chopper.sv,
+sg13g2 stdcells on VDDD) sets the slot table, six level shifters take its
+outputs to VDD, and a watchdog drops EN, resets the integrator, opens the
+modulator and ramps the null port off when the clock stops. With CHOP low,
+VDDD absent or no clock, every switch is open and the port is off, so the
+amplifier is the continuous one. The loop gain a sample is about 0.69 at tt
+(doc/null_loop.rst), and the blocks are in doc/aux.rst and doc/null.rst.
+
+```
+                +------------------ main amplifier (unchanged) -------------+
+IINP/IINN ------+--[ stage1 ]--MIDP/MIDN--[ stage2 ]-- OUTP/OUTN            |
+      |                         ^                                           |
+      |                         | null current, common-mode neutral         |
+   [ modulator ]-->[ aux Gm ]-->[ demod ]-->[ Cint ]-->[ S/H ]-->[ null port ]
+        PHAG/PHBG                 DMA/DMB      reset EN     SMP       EN
+           ^                         ^             ^          ^        ^
+           +------ level shifters (VDDD to VDD), clock watchdog -------+
+                                     ^
+             [ ramsense_chopper, sg13g2 stdcells on VDDD ] <-- CLK, CHOP, RST_N, DIV[1:0]
+```
+
+The chopped mode adds the blocks below, each a hand-written subcircuit in
+cells/ (schematic, not drawn), and the logic.
+
+| Block | Ports | Contents |
+|---|---|---|
+| ramsense_modulator | VDD VSS INP INN OUTP OUTN PHA PHAN PHB PHBN | four transmission gates with half-size dummies, crossed in phase B |
+| ramsense_aux | VDD VSS INP INN OUTP OUTN DMA DMAN DMB DMBN EN ENN PB NB VCM | NMOS pair 10 uA folded into CM-controlled PMOS loads, demodulator with a blanked dump state, Cint 1.4 pF a side, clamp, reset, inputs held at VCM while EN is low |
+| ramsense_null | VDD VSS INP INN OUTP OUTN SMP SMPN EN ENN PB NB | T-switch hold of 0.2 pF a side, NMOS and PMOS pairs with 2 × 7 uA tails, ramped off in about 100 ns |
+| ramsense_levelup | VDD VSS VDDD IN OUT OUTN | VDDD to VDD latch, low output without VDDD, 1.5 pF of damped VDDD decoupling |
+| ramsense_watchdog | VDD VSS PHA PHB ENIN EN ENN PB PHAG PHAGN PHBG PHBGN | two phase timers (timeout 2.5 us at tt), EN gate, modulator phases gated by EN |
+| ramsense_null_loop | VDD VSS VDDD INP INN MIDP MIDN PB NB VCM and six controls | level: six level shifters, watchdog, modulator, aux, null |
+| ramsense_chopper (logic) | CLK RST_N CHOP DIV[1:0] PHA PHB DMA DMB SMP EN | divider, slot counter, CHOP synchroniser, 52 cells after synthesis (doc/logic.rst) |
+
+The analog top level ramsense takes the logic's six outputs and VDDD
+beside its continuous ports, and the logic takes the pins below. The null
+loop is the last instance of the top level, so the fixed-seed mismatch
+samples draw the same values for every continuous block as before it.
+
+| Pin | Type | Range |
+|---|---|---|
+| VDDD | supply | 1.08 to 1.32 V, with its own pin model and a common VSS |
+| CLK | logic in, VDDD | 24 to 40 MHz, 32 MHz in the benches |
+| CHOP | logic in, VDDD, asynchronous | high selects the chopper-stabilised mode |
+| RST_N | logic in, VDDD, asynchronous assert | low resets the logic and opens every switch |
+| DIV[1:0] | logic in, VDDD, static | chop frequency fCLK / (8 × 2^DIV), 4 MHz at 32 MHz and DIV 0 |
+
 ### 1.1 Layout
 
 Each block is drawn by one Magic Tcl script in layout/ from the kit's
@@ -169,9 +222,11 @@ Every command runs from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the tran bench at tt through `signoff sim` and prints its figures |
+| `make sim` | builds the layouts and runs the tran bench at tt in the continuous mode (chop = 0) through `signoff sim`. `--at` replaces each row's own chop, so signoff prints every tran row at chop = 0, function_chopped included |
+| `make sim-chopped` | builds the layouts and the logic, then runs the tran bench at tt in the chopped mode (chop = 1), every tran row at chop = 1 |
+| `make logic` | runs the flow's synthesis step into build/flow and compiles its netlist with the stdcell models into build/logic/ramsense_chopper.vvp for d_cosim |
 | `make layout` | builds the GDS of every drawn block into build/layout/ |
-| `make check` | runs the project's own tests (tests/run.tcl), the rule script on every drawn block, then `signoff run` on every configuration in signoff/ |
+| `make check` | runs the project's own tests (tests/run.tcl), the rule script on every drawn block, the model build and the logic build, then `signoff run` on every configuration in signoff/ |
 | `make pictures` | renders doc/pictures/BLOCK.png from each built GDS |
 | `make crossings` | runs the dc, ac, idle, loops, offset and startup benches at 18 crossings of process, passives, supply and temperature, outside CI, into doc/records/crossings.csv |
 | `make budgets` | runs the budget and loops benches on the schematic at the four locked corners into doc/records/budgets.csv, and writes the phase-budget and headroom tables to doc/records/budgets.rst |
@@ -197,6 +252,8 @@ budget of 60.
 | IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) | sg13_hv MOS, rppd, rhigh, cap_cmim, models, Magic technology |
 | tclsh 8.6 with tcllib | the test runner, the rule script, the pictures, the model bench and fits, the crossings, budget and model records |
 | OpenVAF | compiles the Verilog-A model to OSDI for ngspice |
+| Icarus Verilog (iverilog, vvp) | the logic's self-checking bench and reset test, and the logic in ngspice's d_cosim in every chopped run |
+| OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow), Yosys, OpenROAD | the logic's synthesis, place and route, and its slack at the kit's slow and fast Liberty (flow/run.tcl) |
 | gnuplot 6 (Debian package gnuplot-nox) | the datasheet curves (`make plots`, outside CI) |
 | GNU make, patch | the commands, and the planted faults |
 
@@ -207,10 +264,14 @@ The benches in benches/ are plain ngspice decks on a common board
 2 pF on each output, IBIAS through 1 Mohm and 0.5 pF, and the supply through
 a 10 uH bias-tee choke and a pin model of 1 nH, 0.2 ohm and 1 pF. The
 logic supply VDDD (1.2 V at tt) reaches the board through its own pin
-model, and every bench takes the parameter chop, 0 by default. At chop = 1
-a bench stops at once with a plain message and no figure, because the
-chopper-stabilised mode is not built. The measurement code shared by
-benches and tests is in benches/measure/.
+model, and every bench takes the parameter chop, 0 by default. At chop = 0
+the logic is absent and its six outputs are held low through 2 kohm, as
+CHOP low holds them (benches/logic.sp). At chop = 1 the flow's synthesised
+netlist runs in Icarus through d_cosim, with adc bridges at VDDD/2 and dac
+bridges of 150 ps edges behind 2 kohm; CLK is 32 MHz from a 1.2 V source
+through 50 ohm with 1 ns edges, RST_N is low for the first 100 ns, DIV is 0
+and CHOP high. The measurement code shared by benches and tests is in
+benches/measure/.
 
 Every bench that analyses at its operating point seeds it
 (benches/measure/nodeset.sp), so Newton converges without gmin stepping,
@@ -219,6 +280,28 @@ cores carry at least half their design current and the output common mode
 is within 50 mV of 0.55·VDD (benches/measure/op_check.sp, the failure note
 doc/operating_point.rst). Each tone case is one transient at 32 points a
 tone period, with four quiet periods ahead of the tone as its reference.
+
+A chopped bench runs one transient from its operating point with the logic
+in reset, because Icarus runs once a process (benches/measure/chop_run.sp,
+reltol 1e-3). It checks the operating point from the transient's first
+point (benches/measure/op_start.sp), acquires the null for six chop periods
+from the first EN edge, and judges means over whole chop periods, each
+window only when its last period's mean lies within 20 uV of its first
+(benches/measure/null_window.sp). A tone bench builds its deck without the
+logic for its operating-point check and tone calibration, and with it for
+the transient, whose points follow the clock until the tone starts and
+eight breakpoints a tone period after. The chopped definitions are below.
+
+| Bench at chop = 1 | Figure | Definition |
+|---|---|---|
+| tran | vod_err_pct | +100 uA from the operating point, step to −100 uA at 2.8 us, each plateau the mean of its last four chop periods (to 2.8 and 5.3 us) |
+| offset | vos_mv | abs(mean Vod) over four chop periods from 1.8 us, zero input; also prints CMFB1's side current side_ua and withholds the figure outside 5 to 15 uA |
+| supply_tone, input_tone | shift_mv | mean Vod over two chop periods with the tone (after two to settle) minus two before it; the tone amplitude is checked by its Fourier component at the tone frequency. supply_tone also prints ripple_mvpp, the peak-to-peak Vod of the periods before the tone |
+| psrr | ripple_db | 100 mV of 1 MHz ripple on the supply from the start, Fourier components of Vod and VDD over the two ripple periods from 1.8 us |
+| idle | idd_ma | VDD and VDDD current over four chop periods, plus the logic's 47.3 uW over VDDD from the flow's power report (fast corner, 40 MHz), which the bench adds and prints as logic_ua |
+| startup | settle_us | 10 us supply ramp, zero input, the logic running; as at chop = 0 with abs(Vod) within 1 mV and held for 2 us, in a run of 21 us |
+| nullstep | overshoot_pct | 1.8 uA a side into MIDP and out of MIDN (about 5 mV at the input at tt) at 2.3 us; overshoot of the per-period means past their final value; also null_gain, and range_residual_uv after a second step to 10.2 uA a side (20 mV at the input at ff_cold) |
+| clockstop | vod_max_mv | a stage-1 offset of about 6.6 mV from a bench current, CLK stopped for 5 us at 2.22 us inside a DMA window; the largest abs(Vod) from the stop until the null has settled again |
 
 | Bench | Figure | Definition |
 |---|---|---|
