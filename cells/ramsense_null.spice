@@ -67,16 +67,10 @@ XMQ1   QUIET QUIET QMID  VSS  sg13_hv_nmos w=2u    l=2u    $ two diodes put QUIE
 XMQ2   QMID  QMID  VSS   VSS  sg13_hv_nmos w=2u    l=2u    $ lower diode of the stack
 
 * tail gate switches
-* The port turns on at once, from a zero null, but off slowly. Cut at once,
-* a held null steps a current into the stage-1 outputs, whose Miller
-* integrator lets Vod overshoot its new value by about 75 % before the
-* closed loop catches up (13 mV against 7.4 mV in the clockstop bench).
 XNPASS NGATE EN    NB    VSS  sg13_hv_nmos w=1u    l=0.5u  $ passes NB with EN high
-XNOFF  NGATE ENN   VSS   VSS  sg13_hv_nmos w=0.5u  l=40u   $ weak, with XCNG ramps the NMOS tails off over about 100 ns
-XCNG   NGATE VSS               cap_cmim w=18.3u l=18.3u    $ 0.5 pF, slows the turn-off
+XNOFF  NGATE ENN   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  $ grounds the NMOS tails with EN low
 XPPASS PGATE ENN   PB    VDD  sg13_hv_pmos w=2u    l=0.5u  $ passes PB with EN high
-XPOFF  PGATE EN    VDD   VDD  sg13_hv_pmos w=0.5u  l=40u   $ weak, with XCPG ramps the PMOS tails off
-XCPG   PGATE VDD               cap_cmim w=18.3u l=18.3u    $ 0.5 pF, slows the turn-off
+XPOFF  PGATE EN    VDD   VDD  sg13_hv_pmos w=2u    l=0.5u  $ lifts the PMOS tails to VDD with EN low
 
 * NMOS pair
 * A hold voltage V(INP) - V(INN) above zero steers the NMOS current onto OUTN

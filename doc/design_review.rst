@@ -183,10 +183,12 @@ signoff/ramsense.toml.
      - minor
      - A clock watchdog (timeout 2.5 us at tt) drops EN, which resets the
        integrator, puts the holds at the null port's quiet level, opens the
-       modulator and ramps the port off over about 100 ns. Cint is clamped
-       to about ±0.48 V, and the hold uses T-switches.
+       modulator and turns the port off. Cint is clamped to about ±0.48 V,
+       and the hold uses T-switches.
      - the clockstop bench, a 5 us stop inside a DMA window, abs(Vod) at
-       most 12 mV (own row clockstop_chopped, tt).
+       most 12 mV (own row clockstop_chopped, tt). Missed after three
+       recorded attempts (doc/null_loop.rst, Section 5), best 13.05 mV, and
+       pending.
    * - R18
      - The 30 locked seeds understate the continuous offset (4.27 mV sigma
        over 300 samples, worst 11.96 mV), so a null range of ±15 mV

@@ -122,11 +122,36 @@ its holds at its quiet level while EN is low (doc/null.rst, Section 6), and
 benches/measure/nodeset.sp seeds the loop's nodes. The dc bench then
 converged by Newton alone.
 
-A spike at the falling EN edge. The first clockstop run read 13.05 mV at
-4.81 us, 10 ns after the watchdog dropped EN, against 7.44 mV of continuous
-offset from the bench current. The holds had been joined to the integrator,
-which the stopped clock had wound up, before the port had turned off. The
-holds now go to the quiet level instead.
+A spike when the null is cut. The clockstop bench puts a stage-1 offset of
+about 6.6 mV on the amplifier, so the null holds a real value when the
+clock stops, and the continuous offset it leaves is 7.44 mV. Cut at once,
+a held null steps a current into the stage-1 outputs, and the Miller
+integrator of stage 2 lets Vod overshoot before the closed loop catches up.
+Three attempts are recorded, each a ``signoff sim signoff/ramsense.toml
+clockstop --corner tt`` run (runs not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Largest abs(Vod)
+     - Where
+   * - holds joined to the integrator while EN is low
+     - 13.05 mV
+     - 4.81 us, 10 ns after EN fell (the holds collapse within 15 ns)
+   * - holds put at the quiet level while EN is low (kept), so a wound
+       integrator is never sampled
+     - 13.60 mV
+     - at the falling EN edge
+   * - as above, with the tails ramped off by 0.5 pF on each tail gate
+     - 15.48 mV
+     - 7.32 us, at the rising EN edge, where the tail gate capacitors
+       take their charge from the NB and PB lines of the whole amplifier
+
+The ramp was taken out. A null that decays with the holds, slowly against
+the loop's 13 ns, and tails that turn off only once it has decayed, are the
+next attempt. The row clockstop_chopped stays pending with the best figure,
+13.05 mV.
 
 Virtual grounds joined through VCM1. In the first clockstop run the
 watchdog dropped EN while the stopped logic held PHA high, so the modulator

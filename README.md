@@ -61,7 +61,7 @@ common-mode-neutral null port (complementary pairs with equal tails) on the
 stage-1 outputs MIDP and MIDN. The chopper logic (rtl/ramsense_chopper.sv,
 sg13g2 stdcells on VDDD) sets the slot table, six level shifters take its
 outputs to VDD, and a watchdog drops EN, resets the integrator, opens the
-modulator and ramps the null port off when the clock stops. With CHOP low,
+modulator and turns the null port off when the clock stops. With CHOP low,
 VDDD absent or no clock, every switch is open and the port is off, so the
 amplifier is the continuous one. The loop gain a sample is about 0.69 at tt
 (doc/null_loop.rst), and the blocks are in doc/aux.rst and doc/null.rst.
@@ -86,7 +86,7 @@ cells/ (schematic, not drawn), and the logic.
 |---|---|---|
 | ramsense_modulator | VDD VSS INP INN OUTP OUTN PHA PHAN PHB PHBN | four transmission gates with half-size dummies, crossed in phase B |
 | ramsense_aux | VDD VSS INP INN OUTP OUTN DMA DMAN DMB DMBN EN ENN PB NB VCM | NMOS pair 10 uA folded into CM-controlled PMOS loads, demodulator with a blanked dump state, Cint 1.4 pF a side, clamp, reset, inputs held at VCM while EN is low |
-| ramsense_null | VDD VSS INP INN OUTP OUTN SMP SMPN EN ENN PB NB | T-switch hold of 0.2 pF a side, NMOS and PMOS pairs with 2 × 7 uA tails, ramped off in about 100 ns |
+| ramsense_null | VDD VSS INP INN OUTP OUTN SMP SMPN EN ENN PB NB | T-switch hold of 0.2 pF a side, at its quiet level while EN is low, NMOS and PMOS pairs with 2 × 7 uA tails |
 | ramsense_levelup | VDD VSS VDDD IN OUT OUTN | VDDD to VDD latch, low output without VDDD, 1.5 pF of damped VDDD decoupling |
 | ramsense_watchdog | VDD VSS PHA PHB ENIN EN ENN PB PHAG PHAGN PHBG PHBGN | two phase timers (timeout 2.5 us at tt), EN gate, modulator phases gated by EN |
 | ramsense_null_loop | VDD VSS VDDD INP INN MIDP MIDN PB NB VCM and six controls | level: six level shifters, watchdog, modulator, aux, null |
