@@ -83,23 +83,9 @@ module ramsense_chopper (
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            slot  <= 3'd0;
-            cycle <= 3'd0;
-            EN    <= 1'b0;
-            PHA   <= 1'b0;
-            PHB   <= 1'b0;
-            DMA   <= 1'b0;
-            DMB   <= 1'b0;
-            SMP   <= 1'b0;
+            {slot, cycle, EN, PHA, PHB, DMA, DMB, SMP} <= '0;
         end else if (!chop_sync) begin
-            slot  <= 3'd0;
-            cycle <= 3'd0;
-            EN    <= 1'b0;
-            PHA   <= 1'b0;
-            PHB   <= 1'b0;
-            DMA   <= 1'b0;
-            DMB   <= 1'b0;
-            SMP   <= 1'b0;
+            {slot, cycle, EN, PHA, PHB, DMA, DMB, SMP} <= '0;
         end else begin
             slot  <= next_slot;
             cycle <= next_cycle;
