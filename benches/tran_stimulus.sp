@@ -12,7 +12,7 @@
 * edges. Start-up ends within 5 us of the ramp at every corner, and a
 * full-scale step settles within 1 us, so both plateaus sit well past their
 * settling. Chopped: from the operating point at +100 uA, the null acquired,
-* then the same step at 2.8 us and the null acquired again by 5.3 us. A .param line
+* then the same step at 2.8 us and the null acquired again by 6.3 us. A .param line
 * inside .if holds whichever way the test goes, so the step time is chosen
 * by an expression.
 .param step_time = {chop > 0.5 ? 2.8u : 20u}
@@ -48,7 +48,7 @@ else
 
   * Each plateau is the mean of its last four chop periods, once the null
   * has settled there.
-  let run_stop = 5.3u
+  let run_stop = 6.3u
   .include $ROOT/benches/measure/chop_run.sp
   .include $ROOT/benches/measure/op_start.sp
   let window_periods   = 4

@@ -23,12 +23,18 @@ ramsense null port block bench
 .include ../../cells/ramsense_cmfb2.spice
 .include ../../cells/ramsense_bias.spice
 .include ../../cells/ramsense_feedback.spice
+.include ../../cells/ramsense_modulator.spice
+.include ../../cells/ramsense_aux.spice
+.include ../../cells/ramsense_levelup.spice
+.include ../../cells/ramsense_watchdog.spice
+.include ../../cells/ramsense_null_loop.spice
 .include ../../cells/ramsense_amp.spice
 .include ../../cells/ramsense.spice
 .include ../../cells/ramsense_null.spice
 .include ../board.sp
 
-XDUT vdd 0 iinp iinn outp outn ibias ramsense
+* The amplifier's own null loop stays off, its controls low.
+XDUT vdd 0 iinp iinn outp outn ibias vddd 0 0 0 0 0 0 ramsense
 VSUP supply 0 {vdd}
 IBS  0 ibias 10u
 
@@ -44,8 +50,8 @@ XNULL   null_vdd 0 hold_inp hold_inn null_outp null_outn smp smpn en enn xdut.pb
 VNULLDD vdd        null_vdd  0
 VLINKP  null_outp  link_p    0
 VLINKN  null_outn  link_n    0
-RLINKP  link_p     xdut.xamp.midp 1
-RLINKN  link_n     xdut.xamp.midn 1
+RLINKP  link_p     xdut.midp 1
+RLINKN  link_n     xdut.midn 1
 
 * hold inputs, 0.5*vdd + offset +- vd/2
 * The transient steps vd from -0.3 V to +0.3 V before the tracking sample
@@ -68,7 +74,7 @@ BEN      en   0 v = {vdd} * v(en_select)
 BENN     enn  0 v = {vdd} * (1 - v(en_select))
 
 * stage-1 test current, into MIDP and out of MIDN
-ITEST    xdut.xamp.midn xdut.xamp.midp dc 0
+ITEST    xdut.midn xdut.midp dc 0
 
 * ---------------------------------------------------------------------------
 * Port replica into held outputs
@@ -81,8 +87,8 @@ ITEST    xdut.xamp.midn xdut.xamp.midp dc 0
 * die supply, so the supply current of the first port is read alone.
 EREPSUP  rep_vdd 0 vdd 0 1
 XNULLREP rep_vdd 0 rep_inp  rep_inn  rep_outp rep_outn smp smpn en enn xdut.pb xdut.nb ramsense_null
-EREPP    rep_midp 0 xdut.xamp.midp 0 1
-EREPN    rep_midn 0 xdut.xamp.midn 0 1
+EREPP    rep_midp 0 xdut.midp 0 1
+EREPN    rep_midn 0 xdut.midn 0 1
 VREPP    rep_outp rep_midp dc 0 ac 1
 VREPN    rep_outn rep_midn dc 0
 EREPINP  rep_inp_copy 0 hold_inp 0 1

@@ -43,3 +43,24 @@
 .nodeset v(xdut.xnl.chp)={0.5*vdd}  v(xdut.xnl.chn)={0.5*vdd}
 .nodeset v(xdut.xnl.intp)={0.49*vdd}  v(xdut.xnl.intn)={0.49*vdd}  v(xdut.xnl.xaux.dump)={0.49*vdd}
 .nodeset v(xdut.xnl.xaux.xp)={0.49*vdd}  v(xdut.xnl.xaux.xn)={0.49*vdd}
+
+* Stack and tail nodes of the off loop float between two off devices, and
+* Newton wandered there at ff_cold, so they are seeded too. The levels were
+* read off converged operating points at tt and ff_cold, relative to VDD
+* where they follow it.
+.nodeset v(xdut.xnl.xwd.g1)=0  v(xdut.xnl.xwd.g2)=0  v(xdut.xnl.xwd.ga)=0  v(xdut.xnl.xwd.gb)=0
+.nodeset v(xdut.xnl.xwd.livea)=0  v(xdut.xnl.xwd.liveb)=0
+.nodeset v(xdut.xnl.xnul.sgmid)=0  v(xdut.xnl.xnul.simid)=0  v(xdut.xnl.xnul.input)=0  v(xdut.xnl.xnul.inputn)={vdd}
+.nodeset v(xdut.xnl.xnul.sample)={vdd}  v(xdut.xnl.xnul.samplen)=0  v(xdut.xnl.xnul.ngate)=0  v(xdut.xnl.xnul.pgate)={vdd}
+.nodeset v(xdut.xnl.xnul.holdp)={0.47*vdd}  v(xdut.xnl.xnul.holdn)={0.47*vdd}  v(xdut.xnl.xnul.quiet)={0.47*vdd}
+.nodeset v(xdut.xnl.xnul.teep)={0.47*vdd}  v(xdut.xnl.xnul.teen)={0.47*vdd}  v(xdut.xnl.xnul.qmid)=0.72
+.nodeset v(xdut.xnl.xnul.nsp)={0.45*vdd-0.45}  v(xdut.xnl.xnul.nsn)={0.45*vdd-0.45}  v(xdut.xnl.xnul.psp)={0.45*vdd+0.17}  v(xdut.xnl.xnul.psn)={0.45*vdd+0.17}
+.nodeset v(xdut.xnl.xaux.fp)={vdd-0.73}  v(xdut.xnl.xaux.fn)={vdd-0.73}  v(xdut.xnl.xaux.pf)={vdd-1.43}  v(xdut.xnl.xaux.pc)={vdd-1.63}
+.nodeset v(xdut.xnl.xaux.nc)=1.22  v(xdut.xnl.xaux.sp)=0.37  v(xdut.xnl.xaux.sn)=0.37  v(xdut.xnl.xaux.cs)={0.49*vdd-0.99}  v(xdut.xnl.xaux.tail)={0.5*vdd-0.85}
+.nodeset v(xdut.xnl.xaux.lf)={0.5*vdd-1.04}  v(xdut.xnl.xaux.lb)={0.49*vdd-0.26}  v(xdut.xnl.xaux.cl)={0.49*vdd+0.64}
+.nodeset v(xdut.xnl.xlpha.x)={vdd}  v(xdut.xnl.xlpha.y)=0  v(xdut.xnl.xlpha.yd)={vdd}  v(xdut.xnl.xlpha.zero)=0
+.nodeset v(xdut.xnl.xlphb.x)={vdd}  v(xdut.xnl.xlphb.y)=0  v(xdut.xnl.xlphb.yd)={vdd}  v(xdut.xnl.xlphb.zero)=0
+.nodeset v(xdut.xnl.xldma.x)={vdd}  v(xdut.xnl.xldma.y)=0  v(xdut.xnl.xldma.yd)={vdd}  v(xdut.xnl.xldma.zero)=0
+.nodeset v(xdut.xnl.xldmb.x)={vdd}  v(xdut.xnl.xldmb.y)=0  v(xdut.xnl.xldmb.yd)={vdd}  v(xdut.xnl.xldmb.zero)=0
+.nodeset v(xdut.xnl.xlsmp.x)={vdd}  v(xdut.xnl.xlsmp.y)=0  v(xdut.xnl.xlsmp.yd)={vdd}  v(xdut.xnl.xlsmp.zero)=0
+.nodeset v(xdut.xnl.xlen.x)={vdd}  v(xdut.xnl.xlen.y)=0  v(xdut.xnl.xlen.yd)={vdd}  v(xdut.xnl.xlen.zero)=0

@@ -7,10 +7,10 @@
 * logic: the null is acquired without the tone, Vod is averaged over two
 * whole chop periods before the tone starts at tone_delay, the null settles
 * again for two periods with the tone on, and Vod is averaged over two more.
-* The tone's peak-to-peak amplitude is four times the magnitude of its
-* Fourier mean at the tone frequency over each window. Both windows must
-* pass the settling check of null_window.sp, and the first also gives the
-* peak-to-peak chop ripple on Vod. The run is stepped at the clock's
+* The tone's peak-to-peak amplitude over each window is its Fourier
+* component (tone_fourier.sp). Both windows must pass the settling check of
+* null_window.sp, and the first also gives the peak-to-peak chop ripple on
+* Vod. The run is stepped at the clock's
 * resolution until the tone starts, and from there by the tone breakpoints
 * of tone_points.sp.
 
@@ -28,21 +28,18 @@ else
 
   * tone amplitude before and with the tone, by its Fourier component, so
   * that the supply noise of the switching null loop does not count
-  let tone_period = 1 / tone_freq
-  let chop_period = 8 * 2^div / clk_freq
-  let on_from  = tone_delay + 2 * chop_period
-  let off_from = tone_delay - 2 * chop_period
-  let tone_omega = 2 * pi * tone_freq
-  let probe_cos = $tone_probe * cos(tone_omega * time)
-  let probe_sin = $tone_probe * sin(tone_omega * time)
-  let off_cos = 1e30
-  let off_sin = 1e30
-  let on_cos  = 1e30
-  let on_sin  = 1e30
-  meas tran off_cos avg probe_cos from=$&off_from to=$&tone_delay
-  meas tran off_sin avg probe_sin from=$&off_from to=$&tone_delay
-  meas tran on_cos  avg probe_cos from=$&on_from  to=$&run_stop
-  meas tran on_sin  avg probe_sin from=$&on_from  to=$&run_stop
+  let chop_period  = 8 * 2^div / clk_freq
+  let on_from      = tone_delay + 2 * chop_period
+  let fourier_freq = tone_freq
+  set fourier_probe = "$tone_probe"
+  let fourier_from = tone_delay - 2 * chop_period
+  let fourier_to   = tone_delay
+  .include $ROOT/benches/measure/tone_fourier.sp
+  let off_swing    = fourier_pp
+  let fourier_from = on_from
+  let fourier_to   = run_stop
+  .include $ROOT/benches/measure/tone_fourier.sp
+  let on_swing     = fourier_pp
 
   * Vod before and with the tone
   let window_periods   = 2
@@ -69,14 +66,9 @@ else
   * The tone must reach its target within 10 % and be absent before.
   let tone_pp   = $tone_target
   let tone_faults = 0
-  if (off_cos ge 1e29) | (off_sin ge 1e29) | (on_cos ge 1e29) | (on_sin ge 1e29)
+  if (off_swing ge 1e29) | (on_swing ge 1e29)
     echo "tone run failed: a tone measure gave no value"
     let tone_faults = tone_faults + 1
-    let off_swing = 1e30
-    let on_swing  = 1e30
-  else
-    let off_swing = 4 * sqrt(off_cos^2 + off_sin^2)
-    let on_swing  = 4 * sqrt(on_cos^2 + on_sin^2)
   end
   if (on_swing < 0.9 * tone_pp) | (on_swing > 1.1 * tone_pp)
     echo "tone run failed: tone amplitude off its target"
