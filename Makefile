@@ -16,8 +16,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 
 # main function at typical, continuous mode
 # --at replaces each row's own chop, so every row of the tran bench is run
-# at the mode named here.
-sim: layout
+# at the mode named here. The logic is built too, because sign-off checks
+# that the d_cosim file of the fixture exists whatever the mode.
+sim: layout logic
 	signoff sim signoff/ramsense.toml tran --corner tt --at chop=0
 
 # main function at typical, chopper-stabilised mode, with the logic in d_cosim

@@ -93,8 +93,9 @@ phases.
 The gain a sample is g = 2 gm_aux Twindow (Gm_null / Gm1) / (Cint + Chold).
 With gm_aux = 91 uS, Twindow = 62.5 ns, Gm_null / Gm1 = 0.106 (small signal,
 doc/null.rst), Cint = 1.4 pF and Chold = 0.26 pF (the hold with its
-switches), the hand figure is 0.73 at tt. The nullstep bench at tt read
-0.69 and an overshoot of 0.0005 % (Section 6 of the design notes). Over the
+switches), the hand figure is 0.73 at tt. The nullstep bench read 0.69 at tt and
+0.59 to 0.76 over the corners, with overshoots below 0.005 % (clean-clone
+CI run of commit 31d7c56, section 9 of the design notes). Over the
 corners the block figures give gm_aux from 0.71 to 1.33 times tt and
 Gm_null / Gm1 from 0.80 to 1.22 times tt, and their products 0.90 to 1.06,
 so g lies within 0.62 to 0.77 at 32 MHz, 0.50 to 0.62 at 40 MHz and 0.83 to
@@ -174,3 +175,15 @@ Timestep too small at the first EN edge. With reltol at 1e-3 the
 full-scale tran run stopped there on the node between the bias-tee choke and
 the pin inductance. A charge tolerance of 1e-16 lets it through
 (benches/measure/chop_run.sp).
+
+The model bench without the loop's cells. The model bench's command names
+its cells, and without the five new ones its open-loop deck stopped on an
+unknown subcircuit (clean-clone CI run of commit 31d7c56). With them, its DC
+transfer found no operating point at abstol 1e-15, because the off loop's
+nodes are held by leakage alone; at the default 1e-12 it converged and read
+the same transimpedance error as the dc bench (0.0281 % at tt).
+
+A chopped start-up run that does not finish. At ss_cold the chopped
+start-up run passed sign-off's 30 minutes in that CI run and set its wall
+time alone. The start-up bench now has 15 minutes a run, and the row stays
+pending.

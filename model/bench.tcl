@@ -104,10 +104,12 @@ dict with open_loop {}
 # ---------------------------------------------------------------------------
 
 # The solver tolerances are tightened, because the amplifier input moves
-# by tens of microvolts over full scale. The supply and bias pin are read
-# from the checked operating point at zero input, ahead of the sweep.
+# by tens of microvolts over full scale. abstol stays at its default of
+# 1e-12, because the off null loop's leakage-held nodes gave no operating
+# point at 1e-15. The supply and bias pin are read from the checked
+# operating point at zero input, ahead of the sweep.
 deck::compose dc_transfer benches/dc.sp -head {
-    ".options reltol=1e-7 vntol=1e-10 abstol=1e-15"
+    ".options reltol=1e-7 vntol=1e-10 abstol=1e-12"
     ".save i(vsup) v(ibias)"
 } -tail {
     "wrdata dc_transfer.data v(outp) v(outn) v(iinp) v(iinn)"

@@ -140,54 +140,56 @@ pictures`).
 
 ## 2. Results
 
-The table below gives each row's figure from `signoff run
-signoff/ramsense.toml` at commit cf39337, with all six blocks simulated
-from their extracted netlists (capacitance only). Sign-off's own table
-(build/signoff/ramsense/spec/values.csv) labels this netlist "configured",
-because every [[cell]] entry of the configuration sets parasitics = "c".
-Every row at chop = 0 was met at every corner and over every sample, and
-the run ended in SIGNOFF OPEN, its only open items being the pending rows of
-the chopper-stabilised mode and its logic (section 6). The worst figure is
-taken over the four locked corners, or over the fixed-seed samples at tt.
-The last column repeats the worst figure of the run at commit 7a46845, with
-the core extracted and the bias and feedback blocks as schematics. The
-datasheet (doc/datasheet.rst) gives every corner of the run at commit
-cf39337.
+The table below gives each row's figure from the clean-clone CI run of
+commit 31d7c56 (`signoff run signoff/ramsense.toml` inside `make check`),
+with the six continuous blocks simulated from their extracted netlists
+(capacitance only) and the null loop's blocks as schematics, which is why
+sign-off labels every row "on the schematic". The worst figure is taken
+over the four locked corners, or over the fixed-seed samples at tt. Every
+row at chop = 0 was met at every corner and over every sample with the null
+loop attached and off. At chop = 1 every row was met at every corner and
+sample except startup_chopped and the own row clockstop_chopped, which stay
+pending (section 6). The datasheet (doc/datasheet.rst) still gives the
+continuous mode of the run at commit cf39337.
 
-| Row | Limit | tt | Worst | Worst at 7a46845 | Bench |
-|---|---|---|---|---|---|
-| function_typical | ≤ 1 % | 0.028 % | tt only | tt only | tran |
-| function | ≤ 1 % | 0.028 % | 0.040 % (ss_hot) | 0.040 % (ss_hot) | tran |
-| transimpedance | ≤ 1 % | 0.028 % | 0.040 % (ss_hot) | 0.040 % (ss_hot) | dc |
-| bandwidth | ≥ 5 MHz | 12.69 MHz | 10.27 MHz (ss_cold) | 10.17 MHz (ss_cold) | ac |
-| supply_tone, 100 MHz | ≤ 5 mV | 0.0063 mV | 0.0094 mV (ff_cold) | 0.0096 mV (ff_cold) | supply_tone |
-| supply_tone, 433 MHz | ≤ 5 mV | 0.0024 mV | 0.0064 mV (ff_cold) | 0.0067 mV (ff_cold) | supply_tone |
-| supply_tone_mismatch, 10 samples | ≤ 5 mV | — | 0.0076 mV (100 MHz) | 0.0089 mV (100 MHz) | supply_tone |
-| input_tone | ≤ 10 mV | 1.6e-5 mV | 5.8e-5 mV (ss_hot) | 5.9e-5 mV (ss_hot) | input_tone |
-| input_tone_mismatch, 10 samples | ≤ 10 mV | — | 4.8e-4 mV | 2.9e-5 mV | input_tone |
-| supply_ripple, 30 samples | ≤ −40 dB | — | −71.4 dB | −70.8 dB | psrr |
-| offset, 30 samples | ≤ 12 mV | — | 6.64 mV | 6.79 mV | offset |
-| supply_current | ≤ 1.6 mA | 1.23 mA | tt only | tt only | idle |
-| stability_differential | ≥ 45° | 67.9° | 65.0° (ss_hot) | 65.8° (ss_hot) | loops |
-| stability_cmfb1 | ≥ 45° | 97.2° | 95.7° (ff_cold) | 95.6° (ff_cold) | loops |
-| stability_cmfb2 | ≥ 45° | 74.0° | 70.7° (ff_cold) | 70.8° (ff_cold) | loops |
-| startup | ≤ 10 us | 2.75 us | 4.11 us (ss_cold) | 4.15 us (ss_cold) | startup |
-| slew_symmetry (stretch) | ≤ 10 % | 8.7 % | 8.7 % (tt) | 8.3 % (tt) | slew |
-| noise (stretch) | ≤ 4 pA/√Hz | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | 3.44 pA/√Hz (ss_hot) | noise |
-| model_bandwidth | ≤ 10 % | 0.47 % | 1.77 % (ss_hot) | 1.22 % (ss_hot) | model |
+| Row | Limit | chop = 0, tt | chop = 0, worst | chop = 1, tt | chop = 1, worst | Bench |
+|---|---|---|---|---|---|---|
+| function_typical, function, function_chopped | ≤ 1 % | 0.028 % | 0.040 % (ss_hot) | 0.00089 % | 0.0014 % (ss_hot) | tran |
+| transimpedance | ≤ 1 % | 0.028 % | 0.041 % (ss_hot) | — | — | dc |
+| bandwidth | ≥ 5 MHz | 12.73 MHz | 10.29 MHz (ss_cold) | — | — | ac |
+| supply_tone, 100 MHz | ≤ 5 mV | 0.0060 mV | 0.0094 mV (ff_cold) | 0.0019 mV | 0.0036 mV (ss_cold) | supply_tone |
+| supply_tone, 433 MHz | ≤ 5 mV | 0.0023 mV | 0.0063 mV (ff_cold) | 0.00085 mV | 0.0026 mV (ss_cold) | supply_tone |
+| supply_tone_mismatch, 10 samples a frequency | ≤ 5 mV | — | 0.0073 mV (100 MHz) | — | 0.012 mV (100 MHz) | supply_tone |
+| input_tone | ≤ 10 mV | 1.5e-5 mV | 5.9e-5 mV (ss_hot) | 0.0019 mV | 0.0023 mV (ss_cold) | input_tone |
+| input_tone_mismatch, 10 samples | ≤ 10 mV | — | 3.5e-5 mV | — | 0.0070 mV | input_tone |
+| supply_ripple, 30 samples (chop = 1: 10) | ≤ −40 dB | — | −71.5 dB | — | −55.0 dB | psrr |
+| offset, 30 samples | ≤ 12 mV (chop = 1: ≤ 1 mV) | — | 6.64 mV | — | 0.406 mV | offset |
+| supply_current | ≤ 1.6 mA | 1.266 mA | tt only | 1.328 mA | tt only | idle |
+| stability_differential | ≥ 45° | 67.7° | 64.8° (ss_hot) | — | — | loops |
+| stability_cmfb1 | ≥ 45° | 97.1° | 95.6° (ff_cold) | — | — | loops |
+| stability_cmfb2 | ≥ 45° | 73.9° | 70.6° (ff_cold) | — | — | loops |
+| startup | ≤ 10 us | 2.76 us | 4.14 us (ss_cold) | 12 us, not settled (pending) | 12 us (tt, ss_hot, ff_cold), no figure at ss_cold | startup |
+| stability_null (overshoot) | ≤ 23 % | — | — | 0.0017 % | 0.0048 % (ss_hot) | nullstep |
+| ripple_chopped (own row) | ≤ 1 mVpp | — | — | 0.20 mVpp | 0.27 mVpp (ff_cold) | supply_tone |
+| clockstop_chopped (own row) | ≤ 12 mV | — | — | 13.6 mV (pending) | tt only | clockstop |
+| slew_symmetry (stretch) | ≤ 10 % | 8.4 % | 8.4 % (tt) | — | — | slew |
+| noise (stretch) | ≤ 4 pA/√Hz | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | — | — | noise |
 
-Between the two runs the feedback and bias blocks were drawn, and the tone,
-tran, slew and startup benches were shortened (section 7 of
-doc/design_notes.rst). The bandwidth at ss_cold rose from 10.17 to
-10.27 MHz and the differential margin at ss_hot fell from 65.8° to 65.0°. The
-feedback layout note compares the closed loop at tt before and after that
-block was drawn. Each Rf at four times the former area lowered the Rf mismatch term from 0.30 to 0.12 mV rms
-over the 30 offset samples, and the worst offset from 6.79 to 6.64 mV
-(section 8 of doc/design_notes.rst). The input_tone_mismatch figures of the
-run at cf39337 are the slow settling of each one-transient tone run after
-its operating point, not the tone (section 6 of the design notes). The idle
-bench reads core branch currents of 38.6 uA (stage 1) and 54.6 uA (stage 2)
-at tt, against design values of 40 and 60 uA.
+The chopped supply current adds the logic's 39.4 uA from VDDD, from the
+flow's power report, which the idle bench does not simulate. The null
+loop's gain a sample read 0.69 at tt and 0.59 to 0.76 over the corners
+(nullstep), and after a step of 10.2 uA a side into the stage-1 outputs
+(20 mV at the input at ff_cold) Vod returned to within 0.49 mV of its
+value before at ff_cold, 0.73 mV at tt and 0.87 mV at ss_cold. At ss_hot,
+where the step is 42 mV at the input, it had not settled by the end of the
+run. The worst chopped offset, 0.406 mV (sample 17), carries an Rf term of
+0.318 mV (section 10 of doc/design_notes.rst). Attached and off, the null
+loop left the continuous rows within a few tenths of a degree and a few
+percent of the run at commit cf39337, and the continuous offsets of the 30
+seeds unchanged, because the loop is the last instance of the top level.
+The logic's rows (logic_bench, logic_reset, flow_routing, flow_slack_slow,
+flow_slack_fast) are met with 0 failures, 0 unknowns, 0 routing violations
+and 0.246 ns and 0.088 ns of hold slack (doc/logic.rst).
 
 The first drawn core raised the supply-tone shift about fourfold at 100 MHz
 and about 400-fold at 433 MHz. In stage 1 the follower tracks UP and DP lay
@@ -222,7 +224,7 @@ Every command runs from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the layouts and runs the tran bench at tt in the continuous mode (chop = 0) through `signoff sim`. `--at` replaces each row's own chop, so signoff prints every tran row at chop = 0, function_chopped included |
+| `make sim` | builds the layouts and the logic and runs the tran bench at tt in the continuous mode (chop = 0) through `signoff sim`. `--at` replaces each row's own chop, so signoff prints every tran row at chop = 0, function_chopped included |
 | `make sim-chopped` | builds the layouts and the logic, then runs the tran bench at tt in the chopped mode (chop = 1), every tran row at chop = 1 |
 | `make logic` | runs the flow's synthesis step into build/flow and compiles its netlist with the stdcell models into build/logic/ramsense_chopper.vvp for d_cosim |
 | `make layout` | builds the GDS of every drawn block into build/layout/ |
@@ -368,13 +370,17 @@ corners are in section 3 of doc/design_notes.rst.
 
 ## 6. Pending
 
-The list signoff/pending holds what is not built or not met, and CI prints
-it. It holds the chopper-stabilised mode of the specification, which is not
-built: its ten rows at chop = 1 (function, offset, supply and input tone
-with their mismatch rows, supply ripple, supply current, start-up and the
-null loop's step), the five rows of its logic (the self-checking Icarus
-bench, the reset test, routing and slack of the OpenROAD flow), its seven
-cells (modulator, auxiliary path, null port, level shifter, watchdog, null
-loop and chopper logic) and its two planted faults. Every row of the
-continuous amplifier (chop = 0) is met at every corner and sample of the
-last whole run.
+The list signoff/pending holds what is not met, each row with its reason,
+and CI prints it. Two rows of the chopper-stabilised mode are open.
+
+| Row | Figure | Reason |
+|---|---|---|
+| startup_chopped | 12 us at tt, ss_hot and ff_cold, the run's length after 90 % supply; no figure at ss_cold, whose run does not finish within the 15 minutes a start-up run is given | in the chopped mode after a supply ramp the output common mode dips to 25 mV below 0.55·VDD once a chop period, beyond the 20 mV band of the start-up criterion, while Vod stays within ±0.8 mV; one attempt |
+| clockstop_chopped (own row) | 13.6 mV at tt, best 13.05 mV | cutting a held null makes Vod overshoot through stage 2's Miller integrator; three attempts recorded in doc/null_loop.rst |
+
+Work of the chopped mode that is not done yet, beside those rows: the
+chopped blocks are not drawn, the model and the datasheet cover the
+continuous mode only, the noise in the chopped mode is not estimated, the
+crossings record at 24 and 40 MHz is not run, the offset over 300 samples is
+not a make target yet, and the CPU budget of the chopped rows (about 420
+CPU-minutes) is far over its 90 (section 7 of doc/design_notes.rst).
