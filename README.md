@@ -172,10 +172,16 @@ continuous mode of the run at commit cf39337.
 | stability_null (overshoot) | ≤ 23 % | — | — | 0.0017 % | 0.0048 % (ss_hot) | nullstep |
 | ripple_chopped (own row) | ≤ 1 mVpp | — | — | 0.20 mVpp | 0.27 mVpp (ff_cold) | supply_tone |
 | clockstop_chopped (own row) | ≤ 12 mV | — | — | 13.6 mV (pending) | tt only | clockstop |
+| model_bandwidth | ≤ 10 % | 0.49 % (see below) | not run | — | — | model |
 | slew_symmetry (stretch) | ≤ 10 % | 8.4 % | 8.4 % (tt) | — | — | slew |
 | noise (stretch) | ≤ 4 pA/√Hz | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | — | — | noise |
 
-The chopped supply current adds the logic's 39.4 uA from VDDD, from the
+The model bench gave no figure in that run, because its command did not
+name the null loop's cells. With them (commit 9a13003) it read 0.49 % at tt
+(`signoff sim signoff/ramsense.toml model --corner tt`, with an input
+capacitance of 109 fF a side against 49.8 fF without the loop, the
+modulator's switches included); the other corners were not run before this
+landing. The chopped supply current adds the logic's 39.4 uA from VDDD, from the
 flow's power report, which the idle bench does not simulate. The null
 loop's gain a sample read 0.69 at tt and 0.59 to 0.76 over the corners
 (nullstep), and after a step of 10.2 uA a side into the stage-1 outputs
