@@ -247,8 +247,10 @@ CI calls `.ci/run`, which installs the Debian packages it uses, runs
 `make check`, and prints its CPU time (user plus system, every process it
 waited for included) and its wall time on its last line. The budget of that
 CPU time, runs × points × ms a point for every bench, the model and every
-fault, is section 7 of doc/design_notes.rst, 46 CPU-minutes against a
-budget of 60.
+fault, is section 7 of doc/design_notes.rst. The clean-clone CI of commit
+31d7c56 printed 520.7 CPU-minutes and 103.5 minutes of wall time on eight
+cores, far over the 150 CPU-minutes of the budget, because the chopped rows
+alone cost about 420 (section 7.1).
 
 ## 4. Tools
 
