@@ -18,6 +18,13 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 .save v(outp) v(outn) v(supply) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 
 .control
+
+* From a dead supply at -40 C the matrix holds conductances small enough to
+* slow ngspice's default solver about twelvefold a factorisation (58 s
+* against 4.6 s at tt for the first 1.5 us of a chopped run); KLU keeps it
+* near 1.6 s with the same time points.
+option klu
+
 if chop eq 0
 
   * The 10 ns step limit bounds the error of the settling instant.

@@ -31,6 +31,15 @@ XMZ   Y    ZERO VSS  VSS  sg13_hv_nmos w=2u   l=0.45u           $ beats the weak
 XCDD  VDDD DAMP      cap_cmim     w=30u  l=30u                 $ 1.5 pF, one sixth of the logic-supply decoupling
 XRDD  DAMP VSS  VSS  rppd         w=4u   l=1u                  $ about 60 ohm, six in parallel match sqrt(1 nH / 9 pF)
 
+* supply decoupling
+* The output buffers of the six shifters switch the chopper's gates from
+* VDD, and each edge rang the 1 nH pin against the die capacitance by up to
+* 200 mV, which moved the output common mode by 25 mV once a chop period.
+* The six units together put about 18 pF behind 8 ohm on VDD.
+XCDA  VDD  DAMPA     cap_cmim     w=30u  l=30u                 $ 1.5 pF, one twelfth of the supply decoupling
+XCDB  VDD  DAMPA     cap_cmim     w=30u  l=30u                 $ 1.5 pF, one twelfth of the supply decoupling
+XRDA  DAMPA VSS VSS  rppd         w=5.5u l=1u                  $ about 45 ohm, six in parallel match sqrt(1 nH / 18 pF)
+
 * output buffers
 * OUT follows X through one inverter and OUTN through two, so the skew is
 * one inverter delay. A dummy inverter on Y matches the load on X.

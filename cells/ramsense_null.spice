@@ -72,6 +72,16 @@ XNOFF  NGATE ENN   VSS   VSS  sg13_hv_nmos w=1u    l=0.5u  $ grounds the NMOS ta
 XPPASS PGATE ENN   PB    VDD  sg13_hv_pmos w=2u    l=0.5u  $ passes PB with EN high
 XPOFF  PGATE EN    VDD   VDD  sg13_hv_pmos w=2u    l=0.5u  $ lifts the PMOS tails to VDD with EN low
 
+* pair sources while off
+* With EN low the four pair sources are tied to QUIET, the level of the
+* holds, so both pairs sit at zero gate drive and no source is left to the
+* leakage of two off devices. Such nodes gave no operating point at ss_cold
+* in mismatch samples of the model bench.
+XSQNP  NSP   ENN   QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ carries only leakage, minimum size
+XSQNN  NSN   ENN   QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ matches XSQNP
+XSQPP  PSP   ENN   QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ QUIET lies below VDD - Vt, so an NMOS passes it
+XSQPN  PSN   ENN   QUIET VSS  sg13_hv_nmos w=0.5u  l=0.5u  $ matches XSQPP
+
 * NMOS pair
 * A hold voltage V(INP) - V(INN) above zero steers the NMOS current onto OUTN
 * and the PMOS current onto OUTP, which acts as a positive input error of

@@ -188,7 +188,7 @@ signoff/ramsense.toml.
      - the clockstop bench, a 5 us stop inside a DMA window, abs(Vod) at
        most 12 mV (own row clockstop_chopped, tt). Missed after three
        recorded attempts (doc/null_loop.rst, Section 5), best 13.05 mV, and
-       pending.
+       pending; the kept design reads 15.02 mV.
    * - R18
      - The 30 locked seeds understate the continuous offset (4.27 mV sigma
        over 300 samples, worst 11.96 mV), so a null range of ±15 mV

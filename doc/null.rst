@@ -344,6 +344,14 @@ bench read a 13 mV spike at the falling EN edge. The figures of Section 4
 are from the block before these changes, which leave the hold with EN high
 as it was.
 
+With EN low the tails are off, and the pair sources NSP, NSN, PSP and PSN
+were held only by the leakage of an off tail against a pair at zero drive.
+Mismatch samples of the model bench at ss_cold found no operating point
+with such nodes (doc/null_loop.rst, Section 5). Four minimum NMOS switches
+on ENN (XSQ) now tie the sources to QUIET while EN is low, so both pairs
+sit at zero gate drive with defined sources, and with EN high the switches
+are off with about −1.5 V of gate drive.
+
 7. Open items
 =============
 

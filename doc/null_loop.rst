@@ -40,7 +40,8 @@ are 4u/0.45u against latch PMOS of 0.5u/1u. OUT follows the pulled-down node
 through one inverter and OUTN through two, so true and complement differ by
 one inverter delay. A detector (XMV on VDDD, a long PMOS pull-up) drags the
 latch to OUT low whenever VDDD is absent. Each shifter also carries 1.5 pF
-of VDDD decoupling behind about 60 ohm (Section 5).
+of VDDD decoupling behind about 60 ohm and 3 pF of VDD decoupling behind
+about 45 ohm (Section 5).
 
 The table below gives the circuit of benches/blocks/levelup.sp with its
 .lib lines and parameters set to each condition (100 fF on each output,
@@ -152,7 +153,10 @@ clockstop --corner tt`` run (runs not kept).
 The ramp was taken out. A null that decays with the holds, slowly against
 the loop's 13 ns, and tails that turn off only once it has decayed, are the
 next attempt. The row clockstop_chopped stays pending with the best figure,
-13.05 mV.
+13.05 mV. Two later changes for other rows raised the kept design's figure
+(``signoff sim`` at tt, runs not kept): the VDD decoupling of the level
+shifters to 14.53 mV, and the switches that tie the null port's pair
+sources to QUIET while EN is low to 15.02 mV.
 
 Virtual grounds joined through VCM1. In the first clockstop run the
 watchdog dropped EN while the stopped logic held PHA high, so the modulator
@@ -185,5 +189,61 @@ the same transimpedance error as the dc bench (0.0281 % at tt).
 
 A chopped start-up run that does not finish. At ss_cold the chopped
 start-up run passed sign-off's 30 minutes in that CI run and set its wall
-time alone. The start-up bench now has 15 minutes a run, and the row stays
-pending.
+time alone, and 20 minutes in a run of its own. From a dead supply at
+−40 °C the default sparse solver spent about twelve times as long a
+factorisation as at tt (section 7.1 of the design notes). The start-up
+bench now factorises with KLU, and the run read 4.18 us in about 8.5
+minutes. A start-up run has 20 minutes.
+
+Supply ringing at the chopper's edges. The chopped start-up row missed at
+tt because the output common mode dipped 25 mV once a chop period. The
+cause was VDD, not the loop: every edge of the level shifters' output
+buffers rang the 1 nH supply pin against the die capacitance, and VDD
+swung from 3.085 to 3.401 V. Runs of the tran bench's sign-off deck at tt,
+chop = 1, with an ideal capacitor and resistor added from VDD to VSS in the
+null loop, gave these swings between 1.5 and 2.75 us at 50 uA (runs by
+hand, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD decoupling
+     - VDD (V)
+     - Output common mode against 0.55·3.3 V (mV)
+     - Vod peak to peak (mV)
+   * - none
+     - 3.085 to 3.401
+     - −24.3 to +5.3
+     - 4.6
+   * - 10 pF behind 10 ohm
+     - 3.250 to 3.332
+     - −9.0 to −3.0
+     - 0.9
+   * - 20 pF behind 7 ohm
+     - 3.274 to 3.317
+     - −7.3 to −4.5
+     - 0.5
+   * - 40 pF behind 5 ohm
+     - 3.264 to 3.329
+     - −6.9 to −3.4
+     - 0.4
+
+Each level shifter now carries 3 pF of cap_cmim behind about 45 ohm of
+rppd from VDD to VSS, about 18 pF behind 8 ohm for the six, which matches
+sqrt(1 nH / 18 pF). With it, ``signoff sim signoff/ramsense.toml startup
+--corner tt --at chop=1`` read 2.81 us (met, 8 minutes 50 s of CPU), and
+with KLU (below) 4.18 us at ss_cold, 2.90 us at ss_hot and 2.43 us at
+ff_cold, so the row is met at every corner.
+
+The model bench's offset samples at ss_cold. The landing CI of commit
+4705dbe ended in SIGNOFF FAIL on the model row alone. Run again with
+``signoff sim signoff/ramsense.toml model --corner ss_cold``, the DC
+transfer found no operating point at reltol 1e-7, and with 1e-5 it did,
+but mismatch samples 3, 9 and 10 still found none from the bench's own
+guesses, scaled from tt. Taking the null port out let them converge, and
+tightening or loosening the solver's tolerances, more iterations, gmin and
+source steps or a transient operating point did not. Two changes were
+made. The null port ties its four pair sources to QUIET while EN is low, so
+none is left to leakage (doc/null.rst, Section 6), and the model bench
+seeds every sample from the nominal operating point of its corner, written
+by the DC transfer run. The model row then read 0.42 % at ss_cold.

@@ -104,16 +104,21 @@ dict with open_loop {}
 # ---------------------------------------------------------------------------
 
 # The solver tolerances are tightened, because the amplifier input moves
-# by tens of microvolts over full scale. abstol stays at its default of
-# 1e-12, because the off null loop's leakage-held nodes gave no operating
-# point at 1e-15. The supply and bias pin are read from the checked
-# operating point at zero input, ahead of the sweep.
+# by tens of microvolts over full scale. reltol stops at 1e-5 and abstol
+# at its default of 1e-12, because the off null loop's leakage-held nodes
+# gave no operating point at ss_cold with 1e-7 (and at 1e-15 abstol at tt).
+# At ss_cold the sweep's error and the supply current read the same to six
+# digits at 1e-4 and 1e-5. The supply and bias pin are read from the
+# checked operating point at zero input, ahead of the sweep, and that
+# operating point is written whole, to seed the offset samples.
 deck::compose dc_transfer benches/dc.sp -head {
-    ".options reltol=1e-7 vntol=1e-10 abstol=1e-12"
-    ".save i(vsup) v(ibias)"
+    ".options reltol=1e-5 vntol=1e-10 abstol=1e-12"
+    ".save all i(vsup) v(ibias)"
 } -tail {
     "wrdata dc_transfer.data v(outp) v(outn) v(iinp) v(iinn)"
     "setplot op1"
+    "set filetype=ascii"
+    "write nominal_op.raw"
     "let model_supply = i(vsup)"
     "let model_bias = v(ibias)"
     "echo \"model_supply = $&model_supply\""
@@ -144,9 +149,15 @@ if {[catch {fit::compression $sweep $a0 $full_scale} vsat]} {
 
 # Each sample is the checked operating point of the dc deck at zero input,
 # drawn with the kit's mismatch sections, and referred to the input through
-# the closed loop.
+# the closed loop. The bench's own guesses, scaled from tt, left samples 3,
+# 9 and 10 at ss_cold with no operating point once the null loop was
+# attached, so every sample starts from the nominal operating point of its
+# corner. Samples 3 and 9 then read the Vod that they read with the null
+# port taken out, within 0.1 uV.
+deck::nodesets nominal_op.raw nominal_nodeset.sp
 set factor [fit::output_factor $a0 $rf $mirror_r]
-set operating_point {{dc IMIR -50u 50u 5u} {} {.include $ROOT/benches/measure/zt.sp} {}}
+set operating_point [list {dc IMIR -50u 50u 5u} {} {.include $ROOT/benches/measure/zt.sp} {} \
+    {.include $ROOT/benches/measure/nodeset.sp} ".include [file join [pwd] nominal_nodeset.sp]"]
 set offsets {}
 foreach seed $offset_seeds {
     set name offset_$seed

@@ -113,6 +113,55 @@ proc deck::sample_header {seed path} {
     close $channel
 }
 
+# Writes a .nodeset line for every node voltage of an operating point that
+# ngspice wrote as an ASCII raw file. Device-internal nodes (with a #) are
+# left out, because a later deck need not have them.
+proc deck::nodesets {raw path} {
+    if {[catch {open $raw} channel]} {
+        deck::fail "$raw: $channel"
+    }
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set count -1
+    set names {}
+    set values {}
+    set section header
+    foreach line $lines {
+        if {[regexp {^No\. Variables:\s*([0-9]+)} $line -> count]} {
+            continue
+        }
+        if {$line eq "Variables:"} {
+            set section names
+            continue
+        }
+        if {$line eq "Values:"} {
+            set section values
+            continue
+        }
+        if {$section eq "names" && [regexp {^\s+[0-9]+\s+(\S+)\s+\S+} $line -> name]} {
+            lappend names $name
+        } elseif {$section eq "values" && [regexp {(\S+)\s*$} $line -> value]
+                && [string is double -strict $value]} {
+            lappend values $value
+        }
+    }
+    if {$count < 1 || [llength $names] != $count || [llength $values] != $count} {
+        deck::fail "$raw: not a one-point raw file with $count variables"
+    }
+    set out {}
+    foreach name $names value $values {
+        if {[regexp {^v\(([^#()]+)\)$} $name -> node]} {
+            lappend out [format ".nodeset v(%s)=%.6g" $node $value]
+        }
+    }
+    if {![llength $out]} {
+        deck::fail "$raw: no node voltage"
+    }
+    set channel [open $path w]
+    puts $channel [join $out "\n"]
+    close $channel
+}
+
 # Runs NAME.sp and returns the figures it printed. Any error line, a
 # non-zero exit or a missing figure fails the bench.
 proc deck::simulate {name figures} {

@@ -54,7 +54,7 @@
 .nodeset v(xdut.xnl.xnul.sample)={vdd}  v(xdut.xnl.xnul.samplen)=0  v(xdut.xnl.xnul.ngate)=0  v(xdut.xnl.xnul.pgate)={vdd}
 .nodeset v(xdut.xnl.xnul.holdp)={0.47*vdd}  v(xdut.xnl.xnul.holdn)={0.47*vdd}  v(xdut.xnl.xnul.quiet)={0.47*vdd}
 .nodeset v(xdut.xnl.xnul.teep)={0.47*vdd}  v(xdut.xnl.xnul.teen)={0.47*vdd}  v(xdut.xnl.xnul.qmid)=0.72
-.nodeset v(xdut.xnl.xnul.nsp)={0.45*vdd-0.45}  v(xdut.xnl.xnul.nsn)={0.45*vdd-0.45}  v(xdut.xnl.xnul.psp)={0.45*vdd+0.17}  v(xdut.xnl.xnul.psn)={0.45*vdd+0.17}
+.nodeset v(xdut.xnl.xnul.nsp)={0.47*vdd}  v(xdut.xnl.xnul.nsn)={0.47*vdd}  v(xdut.xnl.xnul.psp)={0.47*vdd}  v(xdut.xnl.xnul.psn)={0.47*vdd}
 .nodeset v(xdut.xnl.xaux.fp)={vdd-0.73}  v(xdut.xnl.xaux.fn)={vdd-0.73}  v(xdut.xnl.xaux.pf)={vdd-1.43}  v(xdut.xnl.xaux.pc)={vdd-1.63}
 .nodeset v(xdut.xnl.xaux.nc)=1.22  v(xdut.xnl.xaux.sp)=0.37  v(xdut.xnl.xaux.sn)=0.37  v(xdut.xnl.xaux.cs)={0.49*vdd-0.99}  v(xdut.xnl.xaux.tail)={0.5*vdd-0.85}
 .nodeset v(xdut.xnl.xaux.lf)={0.5*vdd-1.04}  v(xdut.xnl.xaux.lb)={0.49*vdd-0.26}  v(xdut.xnl.xaux.cl)={0.49*vdd+0.64}

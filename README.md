@@ -148,9 +148,10 @@ sign-off labels every row "on the schematic". The worst figure is taken
 over the four locked corners, or over the fixed-seed samples at tt. Every
 row at chop = 0 was met at every corner and over every sample with the null
 loop attached and off. At chop = 1 every row was met at every corner and
-sample except startup_chopped and the own row clockstop_chopped, which stay
-pending (section 6). The datasheet (doc/datasheet.rst) still gives the
-continuous mode of the run at commit cf39337.
+sample except startup_chopped and the own row clockstop_chopped. Figures
+marked (b) are from the runs after that CI, listed below the table, which
+met startup_chopped at every corner. The datasheet (doc/datasheet.rst) still
+gives the continuous mode of the run at commit cf39337.
 
 | Row | Limit | chop = 0, tt | chop = 0, worst | chop = 1, tt | chop = 1, worst | Bench |
 |---|---|---|---|---|---|---|
@@ -167,21 +168,39 @@ continuous mode of the run at commit cf39337.
 | supply_current | ≤ 1.6 mA | 1.266 mA | tt only | 1.328 mA | tt only | idle |
 | stability_differential | ≥ 45° | 67.7° | 64.8° (ss_hot) | — | — | loops |
 | stability_cmfb1 | ≥ 45° | 97.1° | 95.6° (ff_cold) | — | — | loops |
-| stability_cmfb2 | ≥ 45° | 73.9° | 70.6° (ff_cold) | — | — | loops |
-| startup | ≤ 10 us | 2.76 us | 4.14 us (ss_cold) | 12 us, not settled (pending) | 12 us (tt, ss_hot, ff_cold), no figure at ss_cold | startup |
+| stability_cmfb2 | ≥ 45° | 71.2° (b) | 70.6° (ff_cold) | — | — | loops |
+| startup | ≤ 10 us | 2.76 us | 4.14 us (ss_cold) | 2.81 us (b) | 4.18 us (ss_cold) (b) | startup |
 | stability_null (overshoot) | ≤ 23 % | — | — | 0.0017 % | 0.0048 % (ss_hot) | nullstep |
 | ripple_chopped (own row) | ≤ 1 mVpp | — | — | 0.20 mVpp | 0.27 mVpp (ff_cold) | supply_tone |
-| clockstop_chopped (own row) | ≤ 12 mV | — | — | 13.6 mV (pending) | tt only | clockstop |
-| model_bandwidth | ≤ 10 % | 0.49 % (see below) | not run | — | — | model |
-| slew_symmetry (stretch) | ≤ 10 % | 8.4 % | 8.4 % (tt) | — | — | slew |
+| clockstop_chopped (own row) | ≤ 12 mV | — | — | 15.0 mV (b) (pending) | tt only | clockstop |
+| model_bandwidth | ≤ 10 % | 0.49 % (b) | 1.85 % (ss_hot) (b) | — | — | model |
+| slew_symmetry (stretch) | ≤ 10 % | 1.5 % (b) | 1.5 % (tt) (b) | — | — | slew |
 | noise (stretch) | ≤ 4 pA/√Hz | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | — | — | noise |
 
-The model bench gave no figure in that run, because its command did not
-name the null loop's cells. With them (commit 9a13003) it read 0.49 % at tt
-(`signoff sim signoff/ramsense.toml model --corner tt`, with an input
-capacitance of 109 fF a side against 49.8 fF without the loop, the
-modulator's switches included); the other corners were not run before this
-landing. The chopped supply current adds the logic's 39.4 uA from VDDD, from the
+Three changes followed that CI (doc/null_loop.rst, Section 5). Each level
+shifter carries 3 pF of VDD decoupling behind about 45 ohm, which damps the
+ringing of the supply pin at the chopper's edges (it moved the output
+common mode by 25 mV once a chop period, and start-up missed its band). The
+null port ties its pair sources to QUIET while EN is low. The start-up bench
+factorises with KLU, and the model bench seeds its offset samples from the
+nominal operating point of the corner. The figures marked (b) are from
+`signoff sim signoff/ramsense.toml BENCH --corner C` runs of that state,
+one bench at one corner: startup_chopped 2.81 us at tt, 4.18 us at ss_cold,
+2.90 us at ss_hot and 2.43 us at ff_cold, and startup 2.76 us and 4.14 us
+at tt and ss_cold as before; at tt function_chopped 0.00032 %, the chopped
+supply-tone shift 0.00215 mV at 100 MHz and 0.0005 mV at 433 MHz against
+0.0060 and 0.0022 mV continuous, ripple_chopped 0.138 mVpp, stability_null
+0.00045 % with a loop gain of 0.685, the continuous margins 67.7°, 97.1° and
+71.2°, slew_symmetry 1.5 % (8.4 % before the VDD decoupling, whose effect
+on the slew bench was not analysed further; the same figure came without
+the null port's switches), and clockstop_chopped 15.0 mV; model_bandwidth
+0.49 % at tt, 1.85 % at ss_hot, 0.36 % at ff_cold and 0.42 % at ss_cold.
+Rows at the other corners and the mismatch samples were not run again
+before the clean-clone CI. The model bench gave no figure in the CI of
+31d7c56, because its command did not name the null loop's cells, and none at
+ss_cold in the landing CI of 4705dbe, where mismatch samples found no
+operating point. The input capacitance that the model fits is 109 fF a side
+against 49.8 fF without the loop, the modulator's switches included. The chopped supply current adds the logic's 39.4 uA from VDDD, from the
 flow's power report, which the idle bench does not simulate. The null
 loop's gain a sample read 0.69 at tt and 0.59 to 0.76 over the corners
 (nullstep), and after a step of 10.2 uA a side into the stage-1 outputs
@@ -249,8 +268,9 @@ waited for included) and its wall time on its last line. The budget of that
 CPU time, runs × points × ms a point for every bench, the model and every
 fault, is section 7 of doc/design_notes.rst. The clean-clone CI of commit
 31d7c56 printed 520.7 CPU-minutes and 103.5 minutes of wall time on eight
-cores, far over the 150 CPU-minutes of the budget, because the chopped rows
-alone cost about 420 (section 7.1).
+cores, and the landing CI of commit 4705dbe 450.4 CPU-minutes and 80.3
+minutes, far over the 150 CPU-minutes of the budget, because the chopped
+rows alone cost about 400 (section 7.1).
 
 ## 4. Tools
 
@@ -379,16 +399,15 @@ corners are in section 3 of doc/design_notes.rst.
 ## 6. Pending
 
 The list signoff/pending holds what is not met, each row with its reason,
-and CI prints it. Two rows of the chopper-stabilised mode are open.
+and CI prints it. One own row of the chopper-stabilised mode is open.
 
 | Row | Figure | Reason |
 |---|---|---|
-| startup_chopped | 12 us at tt, ss_hot and ff_cold, the run's length after 90 % supply; no figure at ss_cold, whose run does not finish within the 15 minutes a start-up run is given | in the chopped mode after a supply ramp the output common mode dips to 25 mV below 0.55·VDD once a chop period, beyond the 20 mV band of the start-up criterion, while Vod stays within ±0.8 mV; one attempt |
-| clockstop_chopped (own row) | 13.6 mV at tt, best 13.05 mV | cutting a held null makes Vod overshoot through stage 2's Miller integrator; three attempts recorded in doc/null_loop.rst |
+| clockstop_chopped (own row) | 15.0 mV at tt, best 13.05 mV | cutting a held null makes Vod overshoot through stage 2's Miller integrator; three attempts recorded in doc/null_loop.rst, and the VDD decoupling and the null port's source switches added since raised the kept design's figure from 13.6 to 15.0 mV |
 
-Work of the chopped mode that is not done yet, beside those rows: the
+Work of the chopped mode that is not done yet, beside that row: the
 chopped blocks are not drawn, the model and the datasheet cover the
 continuous mode only, the noise in the chopped mode is not estimated, the
 crossings record at 24 and 40 MHz is not run, the offset over 300 samples is
-not a make target yet, and the CPU budget of the chopped rows (about 420
+not a make target yet, and the CPU budget of the chopped rows (about 400
 CPU-minutes) is far over its 90 (section 7 of doc/design_notes.rst).
