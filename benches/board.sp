@@ -7,8 +7,12 @@
 * logic supply default, set by the corner in sign-off
 .param vddd = 1.2
 
-* bias-tee choke and pin model
+* bias-tee choke, board pad and pin model
+* The pad and trace on the board side of the pin carry capacitance. Without
+* it the node between the two inductors had none, and a chopped tran run at
+* ff_cold stopped there on a timestep too small at the first EN edge.
 LCHOKE supply board   10u
+CBOARD board  0       1p
 LPIN   board  pin     1n
 RPIN   pin    vdd     0.2
 CPIN   vdd    0       1p

@@ -177,8 +177,15 @@ conditional expressions.
 
 Timestep too small at the first EN edge. With reltol at 1e-3 the
 full-scale tran run stopped there on the node between the bias-tee choke and
-the pin inductance. A charge tolerance of 1e-16 lets it through
-(benches/measure/chop_run.sp).
+the pin inductance. A charge tolerance of 1e-16 let it through
+(benches/measure/chop_run.sp). With the VDD decoupling the chopped tran and
+input_tone runs at ff_cold stopped there again, at 300.6 ns, in the
+clean-clone CI of commit ceba140. The node had no capacitance of its own,
+between two inductors. Runs by hand of those sign-off decks (not kept)
+went through with 1 pF (25,013 points for the tran run, 0.00028 %) or
+10 pF (25,046 points) from the node to ground, or with a charge tolerance
+of 1e-18 (38,966 points). The board now carries 1 pF of pad capacitance
+there (benches/board.sp).
 
 The model bench without the loop's cells. The model bench's command names
 its cells, and without the five new ones its open-loop deck stopped on an

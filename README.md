@@ -183,7 +183,11 @@ ringing of the supply pin at the chopper's edges (it moved the output
 common mode by 25 mV once a chop period, and start-up missed its band). The
 null port ties its pair sources to QUIET while EN is low. The start-up bench
 factorises with KLU, and the model bench seeds its offset samples from the
-nominal operating point of the corner. The figures marked (b) are from
+nominal operating point of the corner. The board node between the bias-tee
+choke and the pin now carries 1 pF of pad capacitance, because the chopped
+tran and input_tone runs at ff_cold stopped there on a timestep too small
+in the first clean-clone CI of these changes (commit ceba140, stopped after
+its spec check); the figures marked (b) are from runs before that. The figures marked (b) are from
 `signoff sim signoff/ramsense.toml BENCH --corner C` runs of that state,
 one bench at one corner: startup_chopped 2.81 us at tt, 4.18 us at ss_cold,
 2.90 us at ss_hot and 2.43 us at ff_cold, and startup 2.76 us and 4.14 us
@@ -292,7 +296,8 @@ rows alone cost about 400 (section 7.1).
 The benches in benches/ are plain ngspice decks on a common board
 (benches/board.sp): the mirror model of 100 kohm and 2 pF on each input,
 2 pF on each output, IBIAS through 1 Mohm and 0.5 pF, and the supply through
-a 10 uH bias-tee choke and a pin model of 1 nH, 0.2 ohm and 1 pF. The
+a 10 uH bias-tee choke, 1 pF of board pad and a pin model of 1 nH, 0.2 ohm
+and 1 pF. The
 logic supply VDDD (1.2 V at tt) reaches the board through its own pin
 model, and every bench takes the parameter chop, 0 by default. At chop = 0
 the logic is absent and its six outputs are held low through 2 kohm, as
