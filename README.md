@@ -186,10 +186,10 @@ factorises with KLU, and the model bench seeds its offset samples from the
 nominal operating point of the corner. The board node between the bias-tee
 choke and the pin now carries 1 pF of pad capacitance, because the chopped
 tran and input_tone runs at ff_cold stopped there on a timestep too small
-in the first clean-clone CI of these changes (commit ceba140, stopped after
-its spec check); the figures marked (b) are from runs before that. The figures marked (b) are from
-`signoff sim signoff/ramsense.toml BENCH --corner C` runs of that state,
-one bench at one corner: startup_chopped 2.81 us at tt, 4.18 us at ss_cold,
+in the first clean-clone CI of these changes (commit ceba140, stopped during
+its fault runs). The figures marked (b) are from `signoff sim
+signoff/ramsense.toml BENCH --corner C` runs of the state before the pad
+capacitance, one bench at one corner: startup_chopped 2.81 us at tt, 4.18 us at ss_cold,
 2.90 us at ss_hot and 2.43 us at ff_cold, and startup 2.76 us and 4.14 us
 at tt and ss_cold as before; at tt function_chopped 0.00032 %, the chopped
 supply-tone shift 0.00215 mV at 100 MHz and 0.0005 mV at 433 MHz against
