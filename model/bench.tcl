@@ -105,8 +105,8 @@ dict with open_loop {}
 
 # The solver tolerances are tightened, because the amplifier input moves
 # by tens of microvolts over full scale. reltol stops at 1e-5 and abstol
-# at its default of 1e-12, because the off null loop's leakage-held nodes
-# gave no operating point at ss_cold with 1e-7 (and at 1e-15 abstol at tt).
+# at its default of 1e-12, because with the off null loop attached the deck
+# gave no operating point at ss_cold with 1e-7 (and at tt with abstol 1e-15).
 # At ss_cold the sweep's error and the supply current read the same to six
 # digits at 1e-4 and 1e-5. The supply and bias pin are read from the
 # checked operating point at zero input, ahead of the sweep, and that
