@@ -12,17 +12,17 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 
 .SECONDEXPANSION:
 
-.PHONY: sim sim-chopped check test rules signoff layout pictures crossings budgets model records characteristics plots
+.PHONY: sim sim-chopped check test rules signoff layout reduced pictures crossings budgets model records characteristics plots
 
 # main function at typical, continuous mode
 # --at replaces each row's own chop, so every row of the tran bench is run
 # at the mode named here. The logic is built too, because sign-off checks
 # that the d_cosim file of the fixture exists whatever the mode.
-sim: layout logic
+sim: layout reduced logic
 	signoff sim signoff/ramsense.toml tran --corner tt --at chop=0
 
 # main function at typical, chopper-stabilised mode, with the logic in d_cosim
-sim-chopped: layout logic
+sim-chopped: layout reduced logic
 	signoff sim signoff/ramsense.toml tran --corner tt --at chop=1
 
 # drawn core blocks
@@ -34,6 +34,19 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl layout/draw.tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
+
+# capacitance-only extraction with merged fingers, for the main configuration
+# Magic extracts one device a finger. layout/reduce.tcl merges parallel
+# fingers, which cuts the MOS instances that set the cost of a time point.
+REDUCED := $(foreach block,$(BLOCKS),build/reduced/$(block).spice)
+
+reduced: $(REDUCED)
+
+build/reduced/%.spice: build/layout/$$*/$$*.gds layout/extract.tcl layout/reduce.tcl cells/$$*.spice
+	cd build/layout/$* && BLOCK=$* $(MAGIC) $(CURDIR)/layout/extract.tcl </dev/null > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	test -s build/layout/$*/$*.flat.spice || { tail -20 build/layout/$*/extract.log; exit 1; }
+	mkdir -p $(dir $@)
+	tclsh layout/reduce.tcl build/layout/$*/$*.flat.spice cells/$*.spice $@
 
 # behavioural model
 # The model bench builds its own copy in each run folder, so that no run
@@ -87,7 +100,7 @@ rules: layout
 test:
 	tclsh tests/run.tcl
 
-signoff: layout logic
+signoff: layout reduced logic
 	@echo "== signoff/pending"; cat signoff/pending
 	@failed=""; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

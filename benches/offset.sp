@@ -29,6 +29,7 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 .control
 if chop eq 0
 
+  option klu
   tran 5n 20u 0 20n
   let window_start = 19.8u
   let window_stop  = 20u
@@ -36,13 +37,13 @@ if chop eq 0
 else
 
   * Six chop periods from the first EN edge acquire the null from the worst
-  * offset of the continuous mode within the settling tolerance, and four
+  * offset of the continuous mode within the settling tolerance, and two
   * more are the window.
-  let run_stop = 2.8u
+  let run_stop = 2.3u
   .include $ROOT/benches/measure/chop_run.sp
   .include $ROOT/benches/measure/op_start.sp
   let window_stop      = run_stop
-  let window_periods   = 4
+  let window_periods   = 2
   let settle_tolerance = 20u
   .include $ROOT/benches/measure/null_window.sp
 

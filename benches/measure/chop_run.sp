@@ -4,11 +4,12 @@
 * Runs inside .control. It expects run_stop. The transient fallback is off
 * (see op_check.sp), and reltol is 1e-3, which gave the same figures as 1e-4
 * in the recorded comparison of the design notes at about two thirds of the
-* time points. With reltol alone at 1e-3, the full-scale tran run stopped on
-* a timestep too small at the first EN edge, and a charge tolerance of
-* 1e-16 lets it through.
+* time points. KLU gives the same time points and figures as the default
+* solver at about 0.8 times the CPU time. The charge tolerance is ngspice's
+* default again, since the board node that stopped the full-scale run on a
+* timestep too small carries its pad capacitance.
 
-option reltol=1e-3 chgtol=1e-16
+option klu reltol=1e-3
 optran 1 1 1 0 10u 0
 tran 1n $&run_stop
 let run_points = length(time)
