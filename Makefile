@@ -38,7 +38,9 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl layout/draw.tcl
 # capacitance-only extraction with merged fingers, for the main configuration
 # Magic extracts one device a finger. layout/reduce.tcl merges parallel
 # fingers, which cuts the MOS instances that set the cost of a time point.
-REDUCED := $(foreach block,$(BLOCKS),build/reduced/$(block).spice)
+# The bias and feedback blocks hold five MOS fingers between them, so they
+# keep sign-off's own extraction.
+REDUCED := $(foreach block,stage1 stage2 cmfb1 cmfb2,build/reduced/ramsense_$(block).spice)
 
 reduced: $(REDUCED)
 

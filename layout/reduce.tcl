@@ -294,6 +294,57 @@ proc consistent {device group naming reverse} {
 }
 
 # ---------------------------------------------------------------------------
+# Bent resistors
+# ---------------------------------------------------------------------------
+
+# Magic measures a bent rppd or rhigh along its centre line and writes one
+# straight length, about 0.45 um a bend longer than the kit's model reads
+# the same body. A bent resistor is therefore given the parameters that the
+# layout script passed its generator, which are the schematic's: a kept
+# resistor whose two nets name exactly one schematic resistor of the same
+# model and width, with b bends, takes that l, b and ps when its straight
+# length lies within 2 % of the generator's centre line.
+proc schematic_resistors {body} {
+    set resistors {}
+    foreach words $body {
+        set model [string tolower [lindex $words 4]]
+        if {[string toupper [string index [lindex $words 0] 0]] ne "X"} continue
+        if {$model ni {rppd rhigh}} continue
+        set params [parameters [lrange $words 5 end]]
+        if {![dict exists $params b] || [dict get $params b] == 0} continue
+        lappend resistors [dict create model $model nets [lsort [string tolower [lrange $words 1 2]]] \
+            params $params]
+    }
+    return $resistors
+}
+
+proc bent_resistor {words naming resistors} {
+    set model [string tolower [lindex $words 4]]
+    if {$model ni {rppd rhigh}} {return $words}
+    set params [parameters [lrange $words 5 end]]
+    if {[dict exists $params b] || ![dict exists $params l] || ![dict exists $params w]} {return $words}
+    set nets [lsort [string tolower [list [net_name [lindex $words 1] $naming] [net_name [lindex $words 2] $naming]]]]
+    set w [value [dict get $params w]]
+    set found {}
+    foreach resistor $resistors {
+        set known [dict get $resistor params]
+        if {[dict get $resistor model] ne $model || [dict get $resistor nets] ne $nets} continue
+        if {abs([value [dict get $known w]] - $w) > 0.01 * $w} continue
+        lappend found $known
+    }
+    if {[llength $found] != 1} {return $words}
+    set known [lindex $found 0]
+    set b [dict get $known b]
+    set l [value [dict get $known l]]
+    set ps [expr {[dict exists $known ps] ? [value [dict get $known ps]] : 0.18e-6}]
+    set centre [expr {($b + 1) * $l + $b * (2 * $w + $ps)}]
+    set straight [value [dict get $params l]]
+    if {abs($straight - $centre) > 0.02 * $centre} {return $words}
+    return [list {*}[lrange $words 0 4] [format "l=%.6gu" [expr {$l * 1e6}]] \
+        [format "w=%.6gu" [expr {$w * 1e6}]] "b=$b" [format "ps=%.6gu" [expr {$ps * 1e6}]]]
+}
+
+# ---------------------------------------------------------------------------
 # Writing
 # ---------------------------------------------------------------------------
 
@@ -371,7 +422,12 @@ foreach group $merged {
     foreach key {drain gate source bulk} {dict set device_nets [net_name [dict get $group $key] $naming] 1}
 }
 set capacitor_nets {}
+set resistors [schematic_resistors $schematic_body]
+set bent 0
 foreach words $others {
+    set fixed [bent_resistor $words $naming $resistors]
+    if {$fixed ne $words} {incr bent}
+    set words $fixed
     set line [lindex $words 0]
     set kind [string toupper [string index $line 0]]
     set indices [element_nets $words]
@@ -404,4 +460,4 @@ foreach net [dict keys $capacitor_nets] {
 puts $channel ".ends $cell"
 close $channel
 
-puts "reduce: $cell, [llength $fingers] fingers into [llength $merged] devices, $dropped dummies dropped, [expr {[dict size $naming]}] nets named, $unnamed schematic devices unmatched"
+puts "reduce: $cell, [llength $fingers] fingers into [llength $merged] devices, $dropped dummies dropped, [dict size $naming] nets named, $unnamed schematic devices unmatched, $bent bent resistors"

@@ -6,8 +6,8 @@
 * in the recorded comparison of the design notes at about two thirds of the
 * time points. KLU gives the same time points and figures as the default
 * solver at about 0.8 times the CPU time. The charge tolerance is ngspice's
-* default again, since the board node that stopped the full-scale run on a
-* timestep too small carries its pad capacitance.
+* default, since the board node that stopped full-scale runs on a timestep
+* too small at the first EN edge carries its pad capacitance.
 
 option klu reltol=1e-3
 optran 1 1 1 0 10u 0
