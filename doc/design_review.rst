@@ -8,7 +8,9 @@ ramsense design review record
 The failing cases below were found in the plan before design work began,
 in a second reading of the plan against the specification, and in a third
 reading of the plan for the chopper-stabilised mode (R13 to R17), and in a
-reading of the drawn amplifier's offset distribution (R18). The rows
+reading of the drawn amplifier's offset distribution (R18), and in a
+reading of the chopped mode as built with its cost, its release and its
+leak (R19 to R24). The rows
 L1 to L6 were met while the blocks were drawn. The table
 holds every case that held for the plan, its severity, the fix that was
 built, and the bench or test that covers it. Benches are named as in
@@ -199,6 +201,30 @@ signoff/ramsense.toml.
      - nullstep prints range_residual_uv after a step of 10.2 uA a side,
        20 mV at the input at ff_cold, at every corner. The make target for
        the offset over 300 samples is not built yet.
+   * - R19
+     - The clean-clone CI of the chopped mode took 503.6 CPU-minutes and
+       90.9 minutes on eight cores, so two cores cannot finish it within CI's
+       two hours.
+     - blocker
+     - Measured means, no row, corner, sample count or limit changed: the
+       four MOS blocks from their own merged-finger extraction, KLU on every
+       transient that feeds no .noise, the default charge tolerance, two
+       whole chop periods in the chopped offset and tran windows, four tone
+       breakpoints a period, and the demodulator fault on the clock-stop row
+       (design notes, section 7).
+     - the CPU and wall time that .ci/run prints on a clean clone pinned to
+       two cores (design notes, section 7.3).
+   * - R23
+     - Merging the finger instances redraws every locked mismatch sample, and
+       a fresh set of 30 continuous offsets exceeds 12 mV with about 14 %
+       probability.
+     - major
+     - The merged netlist was chosen for its cost before any mismatch set
+       ran on it. The continuous offset over the 30 seeds ran on it before
+       its first CI (worst 8.955 mV, sample 27, met), and a row that misses on
+       the new draw is pending with R18 as its reason.
+     - the side-by-side record of the locked mismatch sets of both netlists
+       (design notes, section 11) and the rows in CI.
    * - L1
      - Magic writes rppd and rhigh without the EXTBlock marker, and rhigh
        without nSD, so LVS of a drawn block finds no resistor and reads the

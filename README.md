@@ -318,19 +318,19 @@ tone period, with four quiet periods ahead of the tone as its reference.
 
 A chopped bench runs one transient from its operating point with the logic
 in reset, because Icarus runs once a process (benches/measure/chop_run.sp,
-reltol 1e-3). It checks the operating point from the transient's first
+reltol 1e-3, KLU). It checks the operating point from the transient's first
 point (benches/measure/op_start.sp), acquires the null for six chop periods
 from the first EN edge, and judges means over whole chop periods, each
 window only when its last period's mean lies within 20 uV of its first
 (benches/measure/null_window.sp). A tone bench builds its deck without the
 logic for its operating-point check and tone calibration, and with it for
 the transient, whose points follow the clock until the tone starts and
-eight breakpoints a tone period after. The chopped definitions are below.
+four breakpoints a tone period after. The chopped definitions are below.
 
 | Bench at chop = 1 | Figure | Definition |
 |---|---|---|
-| tran | vod_err_pct | +100 uA from the operating point, step to −100 uA at 2.8 us, each plateau the mean of its last four chop periods (to 2.8 and 6.3 us) |
-| offset | vos_mv | abs(mean Vod) over four chop periods from 1.8 us, zero input; also prints CMFB1's side current side_ua and withholds the figure outside 5 to 15 uA |
+| tran | vod_err_pct | +100 uA from the operating point, step to −100 uA at 2.3 us, each plateau the mean of its last two chop periods (to 2.3 and 5.3 us) |
+| offset | vos_mv | abs(mean Vod) over two chop periods from 1.8 us, zero input; also prints CMFB1's side current side_ua and withholds the figure outside 5 to 15 uA |
 | supply_tone, input_tone | shift_mv | mean Vod over two chop periods with the tone (after two to settle) minus two before it; the tone amplitude is checked by its Fourier component at the tone frequency. supply_tone also prints ripple_mvpp, the peak-to-peak Vod of the periods before the tone |
 | psrr | ripple_db | 100 mV of 1 MHz ripple on the supply from the start, Fourier components of Vod and VDD over the two ripple periods from 1.8 us |
 | idle | idd_ma | VDD and VDDD current over four chop periods, plus the logic's 47.3 uW over VDDD from the flow's power report (fast corner, 40 MHz), which the bench adds and prints as logic_ua |
