@@ -20,46 +20,21 @@ IINN 0 iinn   0
 * A current into the stage-1 outputs stands for an offset of stage 1, at
 * the input the current a side over Gm1 (0.36 mS at tt, 0.51 mS at
 * ff_cold). The first step, 1.8 uA a side, is about 5 mV at tt. The second
-* brings the input error to step_error, 20 mV at every corner, which the
-* null must cancel: its current is the small step's scaled by step_error
-* over the input error that the small step made. Each step falls at the
-* start of slot 7 (EN rises at 171.875 ns), so the sample it meets holds
-* none of it and the first period after it sees the null unchanged.
+* brings the total to 10.2 uA a side, 20 mV at ff_cold, which the null
+* must cancel.
 .param step_small = 1.8u
-.param step_error = 20m
-.param step_one   = 2140.625n
-.param step_two   = 5140.625n
-.param chop_len   = {8 * pow(2, div) / clk_freq}
-.csparam step_small = {step_small}
-.csparam step_error = {step_error}
-.csparam step_one   = {step_one}
-.csparam step_two   = {step_two}
-ISTEPP 0         xdut.midp pwl(0 0 {step_one} 0 {step_one + 10n} {step_small} {step_two} {step_small} {step_two + 10n} {step_small})
-ISTEPN xdut.midn 0         pwl(0 0 {step_one} 0 {step_one + 10n} {step_small} {step_two} {step_small} {step_two + 10n} {step_small})
-
-* input error over one period before and one after each step
-* Each capacitor integrates V(IINP) - V(IINN) over its period at 1 A/V
-* into 1 nF, so a volt on it stands for 1 V·ns.
-BERR0  0 err0 i = (time >= {step_one - chop_len} && time < {step_one}) ? v(iinp, iinn) : 0
-BERR1  0 err1 i = (time >= {step_one} && time < {step_one + chop_len}) ? v(iinp, iinn) : 0
-BERR2  0 err2 i = (time >= {step_two - chop_len} && time < {step_two}) ? v(iinp, iinn) : 0
-BERR3  0 err3 i = (time >= {step_two} && time < {step_two + chop_len}) ? v(iinp, iinn) : 0
-CERR0  err0 0 1n
-CERR1  err1 0 1n
-CERR2  err2 0 1n
-CERR3  err3 0 1n
-RERR0  err0 0 1t
-RERR1  err1 0 1t
-RERR2  err2 0 1t
-RERR3  err3 0 1t
-
-* large step, added to the small one with a 10 ns ramp
-BSTEPP 0         xdut.midp i = min(max((time - {step_two}) / 10n, 0), 1) * {step_small} * ({step_error * chop_len} / max(abs(v(err1) - v(err0)) * 1n, {1e-4 * chop_len}) - 1)
-BSTEPN xdut.midn 0         i = min(max((time - {step_two}) / 10n, 0), 1) * {step_small} * ({step_error * chop_len} / max(abs(v(err1) - v(err0)) * 1n, {1e-4 * chop_len}) - 1)
+.param step_large = 10.2u
+.csparam step_large = {step_large}
+.param step_one   = 2.3u
+.param step_two   = 5.3u
+.csparam step_one = {step_one}
+.csparam step_two = {step_two}
+ISTEPP 0         xdut.midp pwl(0 0 {step_one} 0 {step_one + 10n} {step_small} {step_two} {step_small} {step_two + 10n} {step_large})
+ISTEPN xdut.midn 0         pwl(0 0 {step_one} 0 {step_one + 10n} {step_small} {step_two} {step_small} {step_two + 10n} {step_large})
 
 .include $ROOT/benches/measure/core_replica.sp
 
-.save v(outp) v(outn) v(err0) v(err1) v(err2) v(err3) v(vdd) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
+.save v(outp) v(outn) v(vdd) i(vrs1a) i(vrs1b) i(vrs2a) i(vrs2b) i(vrpa) i(vrpb)
 
 .control
 if chop eq 0
@@ -67,7 +42,7 @@ if chop eq 0
   quit
 end
 
-let run_stop = 8140.625n
+let run_stop = 8.3u
 .include $ROOT/benches/measure/chop_run.sp
 .include $ROOT/benches/measure/op_start.sp
 
@@ -97,18 +72,10 @@ while k < step_periods
 end
 .include $ROOT/benches/measure/null_step.sp
 
-* input errors of the two steps, each a period mean less the one before
-let error_last  = length(time) - 1
-let error_small = (v(err1)[error_last] - v(err0)[error_last]) * 1n / chop_period
-let error_large = (v(err3)[error_last] - v(err2)[error_last]) * 1n / chop_period
-let step_large  = step_small * step_error / abs(error_small)
-
-* null settled on the large step
 let window_stop = run_stop
 .include $ROOT/benches/measure/null_window.sp
 let large_ok  = window_ok
 let large_vod = window_vod
 .include $ROOT/benches/measure/null_range.sp
-.include $ROOT/benches/measure/leak_residual.sp
 .endc
 .end

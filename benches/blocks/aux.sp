@@ -68,13 +68,13 @@ XMOD    vdda 0 iinp iinn ainp ainn pha phan phb phbn ramsense_modulator
 XAUX    vdda 0 ainp ainn outp outn dma dman dmb dmbn en enn pb nb vcm1 ramsense_aux
 
 .control
-save v(outp) v(outn) v(xaux.xp) v(xaux.xn) v(vcm1) i(vsp) i(vsn) i(vdda) v(ainp) v(ainn)
+save v(outp) v(outn) v(vcm1) i(vsp) i(vsn) i(vdda) v(ainp) v(ainn)
 
 * ramp per period over e, whole periods from slot 7 of period 1 to period 5
 alterparam e = 1m
 reset
 tran 0.1n 1.5u 0 0.5n
-let vd = v(xaux.xp) - v(xaux.xn)
+let vd = v(outp) - v(outn)
 meas tran vd_first find vd at=484.375n
 meas tran vd_last  find vd at=1484.375n
 let ramp_per_e_pos = (vd_last - vd_first) / 4 / 1e-3
@@ -83,7 +83,7 @@ print ramp_per_e_pos
 alterparam e = -1m
 reset
 tran 0.1n 1.5u 0 0.5n
-let vd = v(xaux.xp) - v(xaux.xn)
+let vd = v(outp) - v(outn)
 meas tran vd_first find vd at=484.375n
 meas tran vd_last  find vd at=1484.375n
 let ramp_per_e_neg = (vd_last - vd_first) / 4 / -1e-3
@@ -92,22 +92,20 @@ print ramp_per_e_neg
 alterparam e = 0
 reset
 tran 0.1n 1.5u 0 0.5n
-let vd = v(xaux.xp) - v(xaux.xn)
+let vd = v(outp) - v(outn)
 meas tran vd_first find vd at=484.375n
 meas tran vd_last  find vd at=1484.375n
 let ramp_zero_mv = (vd_last - vd_first) / 4 * 1e3
 print ramp_zero_mv
 
 * last run has e = 0: common mode, supply and the kicks
-let cm = (v(xaux.xp) + v(xaux.xn)) / 2
+let cm = (v(outp) + v(outn)) / 2
 meas tran cm_out avg cm from=500n to=1500n
 meas tran vcm_ref avg v(vcm1) from=500n to=1500n
 let cm_offset_mv = (cm_out - vcm_ref) * 1e3
-let ocm = (v(outp) + v(outn)) / 2
-meas tran ocm_out avg ocm from=500n to=1500n
 meas tran idd avg i(vdda) from=500n to=1500n
 let idd_ua = -idd * 1e6
-print cm_out cm_offset_mv ocm_out idd_ua
+print cm_out cm_offset_mv idd_ua
 
 * charge into each virtual ground per modulator edge, period 3
 meas tran qp_pha_rise integ i(vsp) from=750n     to=780n
@@ -130,20 +128,18 @@ print kick_pha_rise_fc kick_pha_fall_fc kick_phb_rise_fc kick_phb_fall_fc kick_m
 
 * gm, gain to Cint and bandwidth in phase A, from the virtual grounds
 ac dec 20 0.1 1g
-let gain = abs(v(xaux.xp,xaux.xn)) / abs(v(iinp,iinn))
-let follower = abs(v(outp,outn)) / abs(v(xaux.xp,xaux.xn))
-meas ac follower_gain find follower at=0.1
+let gain = abs(v(outp,outn)) / abs(v(iinp,iinn))
 meas ac gain_dc find gain at=0.1
 let gain_dc_db = 20 * log10(gain_dc)
 let gm_f = gain * frequency
 meas ac gm_f_1m find gm_f at=1e6
 let gm_norm = gm_f / gm_f_1m
 meas ac bw_hz when gm_norm=0.7071 fall=1
-let gm_us = gm_f_1m * 2 * pi * 1.4e-12 * 1e6
-print gain_dc_db gm_us bw_hz follower_gain
+let gm_us = gm_f_1m * 2 * pi * 2e-12 * 1e6
+print gain_dc_db gm_us bw_hz
 
 * input noise in phase A
-noise v(xaux.xp,xaux.xn) vsp lin 1 1e6 1e6
+noise v(outp,outn) vsp lin 1 1e6 1e6
 setplot
 let noise_nv = inoise_spectrum * 1e9
 print noise_nv

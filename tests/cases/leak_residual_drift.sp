@@ -1,20 +1,0 @@
-null residual, large window drifting
-* ---------------------------------------------------------------------------
-* leak_residual_drift.sp    The large step not settled, so no figure
-* ---------------------------------------------------------------------------
-* expect: fail leak_residual_uv
-
-R1 a 0 1k
-V1 a 0 1
-
-.control
-op
-let before_vod  = 1e-3
-let large_ok    = 0
-let large_vod   = before_vod + 1e-3
-let error_small = 5e-3
-let error_large = 15e-3
-let step_error  = 20e-3
-.include $ROOT/benches/measure/leak_residual.sp
-.endc
-.end
