@@ -25,7 +25,6 @@ IINN 0 iinn pwl(0 {-ifs/2} 1u {-ifs/2} 1.01u {ifs/2}  4u {ifs/2}  4.01u {-ifs/2}
 .include $ROOT/benches/measure/op_check.sp
 
 * The 1 ns step limit resolves the 20-80 % interval of a 10 ns edge.
-option klu
 tran 1n 7u 0 1n
 
 * edges, as in the input sources above

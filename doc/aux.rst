@@ -194,7 +194,48 @@ figures of Section 3 are from the block before them.
   converge with them floating. The block bench's rshunt of Section 4 is not
   used in the amplifier's benches.
 
-7. Open items
+7. Integrator leak
+==================
+
+With the estimated wire loads of cells/wires/, the demodulator's output
+nodes XP and XN, reset to the dump level while blanked and shared with
+Cint at every window, leak 1.95 % of the integrated voltage a period in the
+block bench. In the loop, nullstep left 1,050 uV after its 10.2 uA a side
+step at tt, about 1/32 of the continuous shift. The plan asks for at most
+1/1000 of the error that the null removes.
+
+A redesign steered the currents at the low-impedance folding and sink
+nodes, each node feeding three cascodes (own side, crossed side and dump)
+through its own switch, so that no cascode drain moved between nodes, and
+raised the block's DC gain from 85 to 98.4 dB. Its null residual was
+measured by nullstep with the second step set to 20 mV at the input at
+every corner and the remaining Vod scaled to exactly 20 mV. The attempts
+below are ``signoff sim signoff/ramsense.toml nullstep --corner tt`` runs
+(per-finger extraction, runs not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Residual for 20 mV, uV
+     - Note
+   * - 1, currents steered at the folding nodes
+     - 52.1
+     - the null port's T-switch middle node then took its charge from Cint
+   * - 2, followers drive the null port
+     - 25.0
+     - the T-switch pulled the follower 1.7 % down in slot 7, and overshoot rose to 1.9 %
+   * - 3, followers at 10 uA with 1 pF, wider dump switches
+     - 6.66
+     - ss_hot 9.85, ss_cold 4.73, ff_cold 34.7 uV
+
+At ff_cold the 20 mV step needs about 0.31 V across the integrator, where
+the clamp (0.52 V there) already conducts. The redesign also left the
+model bench without a DC operating point at ss_cold, and added 26 uA of
+supply current, so the landed block keeps the design of Section 1 and the
+leak stays on the pending list.
+
+8. Open items
 =============
 
 The leak of Section 5 limits the effective gain of the integrator to about

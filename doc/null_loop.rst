@@ -254,3 +254,65 @@ made. The null port ties its four pair sources to QUIET while EN is low, so
 none is left to leakage (doc/null.rst, Section 6), and the model bench
 seeds every sample from the nominal operating point of its corner, written
 by the DC transfer run. The model row then read 0.42 % at ss_cold.
+
+6. Release of the null
+======================
+
+The plan releases the null as a ramp when EN falls (architecture, Section
+11.7): the holds decay to QUIET with a time constant of at least 300 ns,
+the tails stay on until they have, and EN rises again only once the port
+is off. A first cut of that design was drawn up as schematics and is not
+in the landed cells, because its operating points failed. Each hold
+decayed to QUIET through a 1.29 Mohm rhigh resistor switched at its QUIET
+end (434 ns at tt, 356 ns at ff_cold), a release timer in the watchdog
+(two rhigh units and 0.86 pF) turned the tails off after 1.97 us at tt,
+and EN became a latch of ENIN, both phase timers and the port's off state.
+The clockstop bench gained a parameter event for the 5 us stop, a CHOP
+fall, a two-cycle CHOP low pulse and a stop of the watchdog's timeout plus
+0.1 us, each judged as the largest excursion of Vod past its continuous
+value.
+
+The table below gives the four attempts at tt (``signoff sim -j 1
+signoff/ramsense.toml clockstop --corner tt --at chop=1 --at event=N``,
+per-finger extraction, the solver and tolerances before section 7 of the
+design notes; runs not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 5 us stop
+     - CHOP fall
+     - CHOP pulse
+     - timeout stop
+   * - 1, first cut
+     - —
+     - 2.94 mV
+     - —
+     - —
+   * - 2, timer charged from VSS
+     - 1.01 mV (vod_max_mv 8.45 mV)
+     - 0.17 mV
+     - 0.87 mV
+     - 1.06 mV
+   * - 3, slow tail gates
+     - —
+     - —
+     - no figure, the null still drifting
+     - —
+   * - 4, kept cut
+     - 1.12 mV (vod_max_mv 8.56 mV)
+     - 0.11 mV
+     - 1.00 mV
+     - 1.01 mV
+
+The CHOP fall met its 1 mV, and the other three cases passed it within
+100 ns after EN rose again, where VDD rang from 3.10 to 3.53 V at about
+20 MHz through the board's 10 uH choke as the port and the aux turned on,
+and Vod followed. Merged with the solver of the design notes (KLU), the
+chopped operating points of the clockstop, nullstep and offset benches
+failed at tt, and the continuous dc, ac, loops and tone benches gave no
+operating point at ss_cold. The release and its four rows therefore stay
+on the pending list, and the next attempt must seed the release timer and
+the enable latch for the operating point and soften the restart's supply
+step.

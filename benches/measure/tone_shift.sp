@@ -36,7 +36,6 @@ else
   alterparam tone_amp = $tone_amplitude
   reset
   setplot const
-  option klu
   tran $&tone_step $&tone_stop 0 $&tone_step
   let tone_end    = time[length(time) - 1]
   let tone_points = length(time)
