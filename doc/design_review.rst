@@ -207,13 +207,39 @@ signoff/ramsense.toml.
        two hours.
      - blocker
      - Measured means, no row, corner, sample count or limit changed: the
-       four MOS blocks from their own merged-finger extraction, KLU on every
-       transient that feeds no .noise, the default charge tolerance, two
-       whole chop periods in the chopped offset and tran windows, four tone
-       breakpoints a period, and the demodulator fault on the clock-stop row
-       (design notes, section 7).
+       four MOS blocks from their own merged-finger extraction, KLU on the
+       continuous power-up and the chopped transients, the trapezoidal rule
+       at the default charge tolerance for the chopped transients, two whole
+       chop periods in the chopped offset and tran windows, and four tone
+       breakpoints a period (design notes, section 7). The table closes at
+       167 CPU-minutes, over the 150.
      - the CPU and wall time that .ci/run prints on a clean clone pinned to
-       two cores (design notes, section 7.3).
+       two cores (design notes, section 7.4).
+   * - R20
+     - The null leaves as a step when EN falls, and the output overshoots
+       (clockstop 15 mV against its 12 mV row).
+     - major
+     - Not built. A release as a ramp (holds to QUIET through 1.29 Mohm, the
+       tails off after a release timer) met the CHOP fall at 0.11 mV and
+       passed 1 mV by up to 0.12 mV on the other cases, and its operating
+       points failed (doc/null_loop.rst, Section 6).
+     - pending (release_of_the_null, clockstop_chopped).
+   * - R21
+     - EN rising during a release brings the step back.
+     - major
+     - Not built, with R20. The same cut held EN low until the tails were off
+       (wait 2.14 us after a two-cycle CHOP pulse at tt).
+     - pending (release_of_the_null).
+   * - R22
+     - The integrator leaks, so about 1/55 of a large offset stays after
+       nulling (1/32 with the wire loads of R24).
+     - major
+     - Not built. A redesign that steers the currents at the folding and
+       sink nodes and drives the null port through followers met 20 uV for a
+       20 mV error at tt, ss_hot and ss_cold and missed it at ff_cold, and the
+       model bench then found no DC operating point at ss_cold (doc/aux.rst,
+       Section 7).
+     - pending (integrator_leak).
    * - R23
      - Merging the finger instances redraws every locked mismatch sample, and
        a fresh set of 30 continuous offsets exceeds 12 mV with about 14 %
@@ -225,6 +251,13 @@ signoff/ramsense.toml.
        the new draw is pending with R18 as its reason.
      - the side-by-side record of the locked mismatch sets of both netlists
        (design notes, section 11) and the rows in CI.
+   * - R24
+     - The chopper blocks are simulated without wire loads.
+     - major
+     - cells/wires/ holds estimated wire loads for the modulator, the aux and
+       the level shifter, included in their subcircuits until they are
+       drawn. The null port and the watchdog have none yet.
+     - every chopped row in CI, with the loads in place.
    * - L1
      - Magic writes rppd and rhigh without the EXTBlock marker, and rhigh
        without nSD, so LVS of a drawn block finds no resistor and reads the
