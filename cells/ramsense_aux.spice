@@ -97,6 +97,4 @@ XMLI  CL  PB   VDD  VDD sg13_hv_pmos w=1.5u l=2u ng=1   $ 1 uA
 * differential clamp
 XMCL  OUTP CL  OUTN VSS sg13_hv_nmos w=1u  l=1u ng=1    $ 1/40 of MLR2, onset at about 25 nA
 
-.include wires/ramsense_aux.wires.spice
-
 .ends ramsense_aux

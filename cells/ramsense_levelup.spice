@@ -50,6 +50,4 @@ XBOP  OUTN OUT  VDD  VDD  sg13_hv_pmos w=2.5u l=0.4u            $ same as the OU
 XBYN  YD   Y    VSS  VSS  sg13_hv_nmos w=1u   l=0.45u           $ dummy, load on Y equals that on X
 XBYP  YD   Y    VDD  VDD  sg13_hv_pmos w=2.5u l=0.4u            $ dummy
 
-.include wires/ramsense_levelup.wires.spice
-
 .ends ramsense_levelup

@@ -28,6 +28,4 @@ XDBPP INP  PHB  INP  VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XDBN  INN  PHBN INN  VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XDBNP INN  PHB  INN  VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
-.include wires/ramsense_modulator.wires.spice
-
 .ends ramsense_modulator
