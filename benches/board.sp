@@ -11,12 +11,7 @@
 * The pad and trace on the board side of the pin carry capacitance. Without
 * it the node between the two inductors had none, and a chopped tran run at
 * ff_cold stopped there on a timestep too small at the first EN edge.
-* The choke's core loss is 1 kohm across it. The ideal choke left the pad
-* ringing undamped near 50 MHz, and mismatch samples still stopped on a
-* timestep too small at the board node, in power-up and at the first EN
-* edge. The tone and ripple runs calibrate at the die node.
 LCHOKE supply board   10u
-RCHOKE supply board   1k
 CBOARD board  0       1p
 LPIN   board  pin     1n
 RPIN   pin    vdd     0.2

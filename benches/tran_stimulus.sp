@@ -39,6 +39,7 @@ if chop eq 0
 
   * The plateaus are read by value, so a 20 ns step limit serves them, and
   * the source breakpoints resolve the edge.
+  option klu
   tran 20n 26u 0 20n
   let t1 = 19.9u
   let t2 = 25.9u

@@ -197,8 +197,8 @@ figures of Section 3 are from the block before them.
 7. Integrator leak
 ==================
 
-With a first set of estimated wire loads (1 to 20 fF a net, not in the
-landed cells, see Section 8), the demodulator's output nodes XP and XN, reset to the dump level while blanked and shared with
+With the estimated wire loads of cells/wires/, the demodulator's output
+nodes XP and XN, reset to the dump level while blanked and shared with
 Cint at every window, leak 1.95 % of the integrated voltage a period in the
 block bench. In the loop, nullstep left 1,050 uV after its 10.2 uA a side
 step at tt, about 1/32 of the continuous shift. The plan asks for at most
@@ -237,11 +237,6 @@ leak stays on the pending list.
 
 8. Open items
 =============
-
-The first set of estimated wire loads on the aux, the modulator and the
-level shifter stopped chopped mismatch samples of the whole amplifier on a
-timestep too small at the board node at the first EN edge, and the runs
-went through without them, so the set is not in the cells yet.
 
 The leak of Section 5 limits the effective gain of the integrator to about
 5.6 / 0.009, or 56 dB, against the 80 dB that the DC figure meets. At 0.3 V on

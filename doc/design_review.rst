@@ -232,7 +232,7 @@ signoff/ramsense.toml.
      - pending (release_of_the_null).
    * - R22
      - The integrator leaks, so about 1/55 of a large offset stays after
-       nulling (1/32 with the first wire loads of R24).
+       nulling (1/32 with the wire loads of R24).
      - major
      - Not built. A redesign that steers the currents at the folding and
        sink nodes and drives the null port through followers met 20 uV for a
@@ -254,11 +254,10 @@ signoff/ramsense.toml.
    * - R24
      - The chopper blocks are simulated without wire loads.
      - major
-     - Not built. A first set of estimates on the modulator, the aux and the
-       level shifter (1 to 20 fF a net) stopped chopped mismatch samples on a
-       timestep too small at the first EN edge, so it is not in the cells
-       (design notes, section 7.1).
-     - pending (wire_loads).
+     - cells/wires/ holds estimated wire loads for the modulator, the aux and
+       the level shifter, included in their subcircuits until they are
+       drawn. The null port and the watchdog have none yet.
+     - every chopped row in CI, with the loads in place.
    * - L1
      - Magic writes rppd and rhigh without the EXTBlock marker, and rhigh
        without nSD, so LVS of a drawn block finds no resistor and reads the

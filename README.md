@@ -83,7 +83,9 @@ IINP/IINN ------+--[ stage1 ]--MIDP/MIDN--[ stage2 ]-- OUTP/OUTN            |
 ```
 
 The chopped mode adds the blocks below, each a hand-written subcircuit in
-cells/ (schematic, not drawn), and the logic.
+cells/ (schematic, not drawn), and the logic. The modulator, the aux and the
+level shifter include estimated wire loads from cells/wires/ until they are
+drawn.
 
 | Block | Ports | Contents |
 |---|---|---|
@@ -309,7 +311,7 @@ reason, and CI prints it. The table below summarises it.
 | clockstop_chopped (own row) | CLOCKSTOP_FIGURE at tt, best 13.05 mV | cutting a held null makes Vod overshoot through stage 2's Miller integrator; three attempts recorded in doc/null_loop.rst, Section 5 |
 | release of the null and its four rows | 0.11 mV (CHOP fall), 1.00 to 1.12 mV (stops and pulse) at tt, not landed | the first cut's operating points failed under KLU at tt and at ss_cold (doc/null_loop.rst, Section 6) |
 | integrator leak (residual of a 20 mV error, at most 20 uV) | 6.66 / 9.85 / 4.73 / 34.7 uV over the corners, not landed | the redesign missed ff_cold and left the model bench without an operating point at ss_cold (doc/aux.rst, Section 7) |
-| wire loads of the five chopper blocks | — | with a first set of estimates on the modulator, the aux and the level shifter, chopped mismatch samples stopped on a timestep too small at the first EN edge, so the set is not landed (section 7.1 of doc/design_notes.rst) |
+| wire loads of the null port and the watchdog | — | not written yet |
 
 Work of the chopped mode that is not done yet, beside these: the chopped
 blocks are not drawn, the model and the datasheet cover the continuous mode
