@@ -29,7 +29,10 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 .control
 if chop eq 0
 
-  option klu
+  * A mismatch sample stopped on a timestep too small at the board node
+  * 1.8 us into its power-up under Gear, and ran through by the trapezoidal
+  * rule with the figure that a tighter charge tolerance gave.
+  option method=trap
   tran 5n 20u 0 20n
   let window_start = 19.8u
   let window_stop  = 20u
