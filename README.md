@@ -229,7 +229,7 @@ four breakpoints a tone period after. The chopped definitions are below.
 | Bench at chop = 1 | Figure | Definition |
 |---|---|---|
 | tran | vod_err_pct | +100 uA from the operating point, step to −100 uA at 2.3 us, each plateau the mean of its last two chop periods (to 2.3 and 5.3 us) |
-| offset | vos_mv | abs(mean Vod) over two chop periods from 1.8 us, zero input; also prints CMFB1's side current side_ua and withholds the figure outside 5 to 15 uA |
+| offset | vos_mv | abs(mean Vod) over two chop periods from 2.05 us, zero input; also prints CMFB1's side current side_ua and withholds the figure outside 5 to 15 uA |
 | supply_tone, input_tone | shift_mv | mean Vod over two chop periods with the tone (after two to settle) minus two before it; the tone amplitude is checked by its Fourier component at the tone frequency. supply_tone also prints ripple_mvpp, the peak-to-peak Vod of the periods before the tone |
 | psrr | ripple_db | 100 mV of 1 MHz ripple on the supply from the start, Fourier components of Vod and VDD over the two ripple periods from 1.8 us |
 | idle | idd_ma | VDD and VDDD current over four chop periods, plus the logic's 47.3 uW over VDDD from the flow's power report (fast corner, 40 MHz), which the bench adds and prints as logic_ua |
