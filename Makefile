@@ -18,11 +18,11 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magi
 # --at replaces each row's own chop, so every row of the tran bench is run
 # at the mode named here. The logic is built too, because sign-off checks
 # that the d_cosim file of the fixture exists whatever the mode.
-sim: layout reduced logic
+sim: layout logic
 	signoff sim signoff/ramsense.toml tran --corner tt --at chop=0
 
 # main function at typical, chopper-stabilised mode, with the logic in d_cosim
-sim-chopped: layout reduced logic
+sim-chopped: layout logic
 	signoff sim signoff/ramsense.toml tran --corner tt --at chop=1
 
 # drawn core blocks
@@ -35,11 +35,11 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl layout/draw.tcl
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
 
-# capacitance-only extraction with merged fingers, for the main configuration
+# capacitance-only extraction with merged fingers, outside CI
 # Magic extracts one device a finger. layout/reduce.tcl merges parallel
-# fingers, which cuts the MOS instances that set the cost of a time point.
-# The bias and feedback blocks hold five MOS fingers between them, so they
-# keep sign-off's own extraction.
+# fingers, which cuts the MOS instances that set the cost of a time point
+# (section 7 of doc/design_notes.rst). Sign-off does not simulate these
+# netlists yet.
 REDUCED := $(foreach block,stage1 stage2 cmfb1 cmfb2,build/reduced/ramsense_$(block).spice)
 
 reduced: $(REDUCED)
@@ -102,7 +102,7 @@ rules: layout
 test:
 	tclsh tests/run.tcl
 
-signoff: layout reduced logic
+signoff: layout logic
 	@echo "== signoff/pending"; cat signoff/pending
 	@failed=""; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -36,7 +36,6 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 .control
 if chop eq 0
 
-  option klu
   tran 5n 20u 0 20n
   let window_start = 19u
   let window_stop  = 20u

@@ -29,24 +29,20 @@ IBS  0 ibias  pwl(0 0 10u 10u)
 .control
 if chop eq 0
 
-  * A mismatch sample stopped on a timestep too small at the board node
-  * 1.8 us into its power-up under Gear, and ran through by the trapezoidal
-  * rule with the figure that a tighter charge tolerance gave.
-  option method=trap
   tran 5n 20u 0 20n
   let window_start = 19.8u
   let window_stop  = 20u
 
 else
 
-  * Seven chop periods from the first EN edge acquire the null within the
-  * settling tolerance, and two more are the window. With six, one mismatch
-  * sample drifted 21.8 uV over the window against the 20 uV allowed.
-  let run_stop = 2.55u
+  * Six chop periods from the first EN edge acquire the null from the worst
+  * offset of the continuous mode within the settling tolerance, and four
+  * more are the window.
+  let run_stop = 2.8u
   .include $ROOT/benches/measure/chop_run.sp
   .include $ROOT/benches/measure/op_start.sp
   let window_stop      = run_stop
-  let window_periods   = 2
+  let window_periods   = 4
   let settle_tolerance = 20u
   .include $ROOT/benches/measure/null_window.sp
 

@@ -207,12 +207,12 @@ signoff/ramsense.toml.
        two hours.
      - blocker
      - Measured means, no row, corner, sample count or limit changed: the
-       four MOS blocks from their own merged-finger extraction, KLU on the
-       continuous power-up and the chopped transients, the trapezoidal rule
-       at the default charge tolerance for the chopped transients, two whole
-       chop periods in the chopped offset and tran windows, and four tone
-       breakpoints a period (design notes, section 7). The table closes at
-       167 CPU-minutes, over the 150.
+       four MOS blocks from their own merged-finger extraction, KLU, the
+       trapezoidal rule for the chopped transients, two-period windows and
+       four tone breakpoints a period (design notes, section 7). A two-core
+       clean-clone CI with them took 144.4 CPU-minutes and 75.8 minutes, but
+       chopped mismatch runs stopped at the board node at the first EN edge,
+       so CI does not use them yet (pending, cpu_budget).
      - the CPU and wall time that .ci/run prints on a clean clone pinned to
        two cores (design notes, section 7.4).
    * - R20

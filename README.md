@@ -34,10 +34,7 @@ IINN ---+--[        ]===[                ]-----+--- OUTP
 ```
 
 The blocks are hand-written SPICE subcircuits in cells/, one a file, and
-every leaf block is drawn. Sign-off simulates stage 1, stage 2 and both CMFB
-blocks from the project's own capacitance-only extraction with parallel
-fingers merged (`make reduced`, section 7.2 of doc/design_notes.rst), and
-the bias and feedback blocks from its own. A Verilog-A model of the whole amplifier
+every leaf block is drawn. A Verilog-A model of the whole amplifier
 (model/ramsense.va, doc/model.rst)
 takes its parameters from transistor runs at each corner, and the
 datasheet is doc/datasheet.rst.
@@ -83,9 +80,7 @@ IINP/IINN ------+--[ stage1 ]--MIDP/MIDN--[ stage2 ]-- OUTP/OUTN            |
 ```
 
 The chopped mode adds the blocks below, each a hand-written subcircuit in
-cells/ (schematic, not drawn), and the logic. The modulator, the aux and the
-level shifter include estimated wire loads from cells/wires/ until they are
-drawn.
+cells/ (schematic, not drawn), and the logic.
 
 | Block | Ports | Contents |
 |---|---|---|
@@ -145,7 +140,112 @@ pictures`).
 
 ## 2. Results
 
-RESULTS_PLACEHOLDER
+The table below gives each row's figure from the clean-clone CI run of
+commit 31d7c56 (`signoff run signoff/ramsense.toml` inside `make check`),
+with the six continuous blocks simulated from their extracted netlists
+(capacitance only) and the null loop's blocks as schematics, which is why
+sign-off labels every row "on the schematic". The worst figure is taken
+over the four locked corners, or over the fixed-seed samples at tt. Every
+row at chop = 0 was met at every corner and over every sample with the null
+loop attached and off. At chop = 1 every row was met at every corner and
+sample except startup_chopped and the own row clockstop_chopped. Figures
+marked (b) are from the runs after that CI, listed below the table, which
+met startup_chopped at every corner. The datasheet (doc/datasheet.rst) still
+gives the continuous mode of the run at commit cf39337.
+
+| Row | Limit | chop = 0, tt | chop = 0, worst | chop = 1, tt | chop = 1, worst | Bench |
+|---|---|---|---|---|---|---|
+| function_typical, function, function_chopped | ≤ 1 % | 0.028 % | 0.040 % (ss_hot) | 0.00089 % | 0.0014 % (ss_hot) | tran |
+| transimpedance | ≤ 1 % | 0.028 % | 0.041 % (ss_hot) | — | — | dc |
+| bandwidth | ≥ 5 MHz | 12.73 MHz | 10.29 MHz (ss_cold) | — | — | ac |
+| supply_tone, 100 MHz | ≤ 5 mV | 0.0060 mV | 0.0094 mV (ff_cold) | 0.0019 mV | 0.0036 mV (ss_cold) | supply_tone |
+| supply_tone, 433 MHz | ≤ 5 mV | 0.0023 mV | 0.0063 mV (ff_cold) | 0.00085 mV | 0.0026 mV (ss_cold) | supply_tone |
+| supply_tone_mismatch, 10 samples a frequency | ≤ 5 mV | — | 0.0073 mV (100 MHz) | — | 0.012 mV (100 MHz) | supply_tone |
+| input_tone | ≤ 10 mV | 1.5e-5 mV | 5.9e-5 mV (ss_hot) | 0.0019 mV | 0.0023 mV (ss_cold) | input_tone |
+| input_tone_mismatch, 10 samples | ≤ 10 mV | — | 3.5e-5 mV | — | 0.0070 mV | input_tone |
+| supply_ripple, 30 samples (chop = 1: 10) | ≤ −40 dB | — | −71.5 dB | — | −55.0 dB | psrr |
+| offset, 30 samples | ≤ 12 mV (chop = 1: ≤ 1 mV) | — | 6.64 mV | — | 0.406 mV | offset |
+| supply_current | ≤ 1.6 mA | 1.266 mA | tt only | 1.328 mA | tt only | idle |
+| stability_differential | ≥ 45° | 67.7° | 64.8° (ss_hot) | — | — | loops |
+| stability_cmfb1 | ≥ 45° | 97.1° | 95.6° (ff_cold) | — | — | loops |
+| stability_cmfb2 | ≥ 45° | 71.2° (b) | 70.6° (ff_cold) | — | — | loops |
+| startup | ≤ 10 us | 2.76 us | 4.14 us (ss_cold) | 2.81 us (b) | 4.18 us (ss_cold) (b) | startup |
+| stability_null (overshoot) | ≤ 23 % | — | — | 0.0017 % | 0.0048 % (ss_hot) | nullstep |
+| ripple_chopped (own row) | ≤ 1 mVpp | — | — | 0.20 mVpp | 0.27 mVpp (ff_cold) | supply_tone |
+| clockstop_chopped (own row) | ≤ 12 mV | — | — | 15.0 mV (b) (pending) | tt only | clockstop |
+| model_bandwidth | ≤ 10 % | 0.49 % (b) | 1.85 % (ss_hot) (b) | — | — | model |
+| slew_symmetry (stretch) | ≤ 10 % | 1.5 % (b) | 1.5 % (tt) (b) | — | — | slew |
+| noise (stretch) | ≤ 4 pA/√Hz | 2.96 pA/√Hz | 3.44 pA/√Hz (ss_hot) | — | — | noise |
+
+Three changes followed that CI (doc/null_loop.rst, Section 5). Each level
+shifter carries 3 pF of VDD decoupling behind about 45 ohm, which damps the
+ringing of the supply pin at the chopper's edges (it moved the output
+common mode by 25 mV once a chop period, and start-up missed its band). The
+null port ties its pair sources to QUIET while EN is low. The start-up bench
+factorises with KLU, and the model bench seeds its offset samples from the
+nominal operating point of the corner. The board node between the bias-tee
+choke and the pin now carries 1 pF of pad capacitance, because the chopped
+tran and input_tone runs at ff_cold stopped there on a timestep too small
+in the first clean-clone CI of these changes (commit ceba140, stopped during
+its fault runs). The figures marked (b) are from `signoff sim
+signoff/ramsense.toml BENCH --corner C` runs of the state before the pad
+capacitance, one bench at one corner: startup_chopped 2.81 us at tt, 4.18 us at ss_cold,
+2.90 us at ss_hot and 2.43 us at ff_cold, and startup 2.76 us and 4.14 us
+at tt and ss_cold as before; at tt function_chopped 0.00032 %, the chopped
+supply-tone shift 0.00215 mV at 100 MHz and 0.0005 mV at 433 MHz against
+0.0060 and 0.0022 mV continuous, ripple_chopped 0.138 mVpp, stability_null
+0.00045 % with a loop gain of 0.685, the continuous margins 67.7°, 97.1° and
+71.2°, slew_symmetry 1.5 % (8.4 % before the VDD decoupling, whose effect
+on the slew bench was not analysed further; the same figure came without
+the null port's switches), and clockstop_chopped 15.0 mV; model_bandwidth
+0.49 % at tt, 1.85 % at ss_hot, 0.36 % at ff_cold and 0.42 % at ss_cold.
+Rows at the other corners and the mismatch samples were not run again
+before the clean-clone CI. The model bench gave no figure in the CI of
+31d7c56, because its command did not name the null loop's cells, and none at
+ss_cold in the landing CI of 4705dbe, where mismatch samples found no
+operating point. The input capacitance that the model fits is 109 fF a side
+against 49.8 fF without the loop, the modulator's switches included. The chopped supply current adds the logic's 39.4 uA from VDDD, from the
+flow's power report, which the idle bench does not simulate. The null
+loop's gain a sample read 0.69 at tt and 0.59 to 0.76 over the corners
+(nullstep), and after a step of 10.2 uA a side into the stage-1 outputs
+(20 mV at the input at ff_cold) Vod returned to within 0.49 mV of its
+value before at ff_cold, 0.73 mV at tt and 0.87 mV at ss_cold. At ss_hot,
+where the step is 42 mV at the input, it had not settled by the end of the
+run. The worst chopped offset, 0.406 mV (sample 17), carries an Rf term of
+0.318 mV (section 10 of doc/design_notes.rst). Attached and off, the null
+loop left the continuous rows within a few tenths of a degree and a few
+percent of the run at commit cf39337, and the continuous offsets of the 30
+seeds unchanged, because the loop is the last instance of the top level.
+The logic's rows (logic_bench, logic_reset, flow_routing, flow_slack_slow,
+flow_slack_fast) are met with 0 failures, 0 unknowns, 0 routing violations
+and 0.246 ns and 0.088 ns of hold slack (doc/logic.rst).
+
+The first drawn core raised the supply-tone shift about fourfold at 100 MHz
+and about 400-fold at 433 MHz. In stage 1 the follower tracks UP and DP lay
+beside one rail and their partners UN and DN beside the other, and in stage
+2 the first A track of each channel ran beside VDD where its B partner did
+not, so a supply tone coupled into the two halves unequally. Each signal
+track now runs between the same rails as its partner (section 5 of the
+stage-1 layout note, the stage-2 layout note). The shift at 433 MHz came
+down from 0.099 to 0.0067 mV worst and at 100 MHz from 0.029 to 0.0096 mV
+worst (the run at 7a46845 against the CI run of commit f603d5d).
+
+The model_bandwidth row compares the Verilog-A model with the transistors
+on closed-loop bandwidth at each corner. The model's parameters, its
+records and their transistor spot checks are in doc/model.rst and
+doc/records/ (`make records`).
+
+Each drawn block also passes its own configuration, signoff/ramsense_BLOCK.toml
+(kind analog): zero DRC errors in the kit's deck, an LVS match, and the
+function row on the tran bench at the four corners with that block extracted
+and the others as schematics. The own rule script layout/rules.tcl measures
+LU.b and the wide-metal spacing on every drawn block in `make check`. The
+worst tie distances are 0.21 um (stage1), 11.8 um (stage2), 10.0 um (cmfb1),
+11.7 um (cmfb2) and 10.2 um (bias) against 20 um, the feedback block has no
+N+ area outside a well, and no space beside a wide line is below its limit
+(`make rules` at commit 2e84efb). Every block configuration ended in SIGNOFF
+PASS, stage2, feedback and bias at commit cf39337 and stage1, cmfb1 and
+cmfb2 at commit 0984297, which draw the same layouts.
 
 ## 3. Use
 
@@ -153,12 +253,12 @@ Every command runs from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the layouts, the merged netlists and the logic and runs the tran bench at tt in the continuous mode (chop = 0) through `signoff sim`. `--at` replaces each row's own chop, so signoff prints every tran row at chop = 0, function_chopped included |
-| `make sim-chopped` | builds the layouts, the merged netlists and the logic, then runs the tran bench at tt in the chopped mode (chop = 1), every tran row at chop = 1 |
+| `make sim` | builds the layouts and the logic and runs the tran bench at tt in the continuous mode (chop = 0) through `signoff sim`. `--at` replaces each row's own chop, so signoff prints every tran row at chop = 0, function_chopped included |
+| `make sim-chopped` | builds the layouts and the logic, then runs the tran bench at tt in the chopped mode (chop = 1), every tran row at chop = 1 |
 | `make logic` | runs the flow's synthesis step into build/flow and compiles its netlist with the stdcell models into build/logic/ramsense_chopper.vvp for d_cosim |
 | `make layout` | builds the GDS of every drawn block into build/layout/ |
-| `make reduced` | extracts stage 1, stage 2 and both CMFB blocks from their GDS with Magic (layout/extract.tcl) and merges their parallel fingers into build/reduced/ (layout/reduce.tcl), the netlists that the main configuration simulates |
-| `make check` | runs the project's own tests (tests/run.tcl), the rule script on every drawn block, the model build, the merged netlists and the logic build, then `signoff run` on every configuration in signoff/ |
+| `make reduced` | extracts stage 1, stage 2 and both CMFB blocks from their GDS with Magic (layout/extract.tcl) and merges their parallel fingers into build/reduced/ (layout/reduce.tcl); measured for the sign-off budget, not yet simulated by CI (section 7 of doc/design_notes.rst) |
+| `make check` | runs the project's own tests (tests/run.tcl), the rule script on every drawn block, the model build and the logic build, then `signoff run` on every configuration in signoff/ |
 | `make pictures` | renders doc/pictures/BLOCK.png from each built GDS |
 | `make crossings` | runs the dc, ac, idle, loops, offset and startup benches at 18 crossings of process, passives, supply and temperature, outside CI, into doc/records/crossings.csv |
 | `make budgets` | runs the budget and loops benches on the schematic at the four locked corners into doc/records/budgets.csv, and writes the phase-budget and headroom tables to doc/records/budgets.rst |
@@ -170,9 +270,18 @@ Every command runs from the project's root.
 CI calls `.ci/run`, which installs the Debian packages it uses, runs
 `make check`, and prints its CPU time (user plus system, every process it
 waited for included) and its wall time on its last line. The budget of that
-CPU time, runs × points × CPU a run for every bench, the model and every
-fault, is section 7 of doc/design_notes.rst, with every means measured that
-brought it from 503.6 CPU-minutes to its table of 167. CI_MEASURED
+CPU time, runs × points × ms a point for every bench, the model and every
+fault, is section 7 of doc/design_notes.rst. The clean-clone CI of commit
+31d7c56 printed 520.7 CPU-minutes and 103.5 minutes of wall time on eight
+cores, and the landing CI of commit 4705dbe 450.4 CPU-minutes and 80.3
+minutes, far over the 150 CPU-minutes of the budget, because the chopped
+rows alone cost about 400. With the means measured in section 7 of the
+design notes (merged-finger netlists, KLU, the trapezoidal rule for the
+chopped transients, two-period windows, four tone breakpoints), a
+clean-clone CI of commit ec9c6b7 pinned to two cores printed 144.4
+CPU-minutes and 75.8 minutes of wall time, but lost four chopped mismatch
+runs to a timestep too small at the board node, so CI does not use those
+means yet (signoff/pending, cpu_budget).
 
 ## 4. Tools
 
@@ -207,29 +316,28 @@ and CHOP high. The measurement code shared by benches and tests is in
 benches/measure/.
 
 Every bench that analyses at its operating point seeds it
-(benches/measure/nodeset.sp), switches ngspice's transient fallback off, and gives no figure unless both
+(benches/measure/nodeset.sp), so Newton converges without gmin stepping,
+switches ngspice's transient fallback off, and gives no figure unless both
 cores carry at least half their design current and the output common mode
 is within 50 mV of 0.55·VDD (benches/measure/op_check.sp, the failure note
 doc/operating_point.rst). Each tone case is one transient at 32 points a
 tone period, with four quiet periods ahead of the tone as its reference.
-The seeded operating points at ss_hot still take ngspice's gmin stepping, on
-the merged and the per-finger netlists alike.
 
 A chopped bench runs one transient from its operating point with the logic
 in reset, because Icarus runs once a process (benches/measure/chop_run.sp,
-reltol 1e-3, KLU, the trapezoidal rule). It checks the operating point from the transient's first
+reltol 1e-3). It checks the operating point from the transient's first
 point (benches/measure/op_start.sp), acquires the null for six chop periods
 from the first EN edge, and judges means over whole chop periods, each
 window only when its last period's mean lies within 20 uV of its first
 (benches/measure/null_window.sp). A tone bench builds its deck without the
 logic for its operating-point check and tone calibration, and with it for
 the transient, whose points follow the clock until the tone starts and
-four breakpoints a tone period after. The chopped definitions are below.
+eight breakpoints a tone period after. The chopped definitions are below.
 
 | Bench at chop = 1 | Figure | Definition |
 |---|---|---|
-| tran | vod_err_pct | +100 uA from the operating point, step to −100 uA at 2.3 us, each plateau the mean of its last two chop periods (to 2.3 and 5.3 us) |
-| offset | vos_mv | abs(mean Vod) over two chop periods from 2.05 us, zero input; also prints CMFB1's side current side_ua and withholds the figure outside 5 to 15 uA |
+| tran | vod_err_pct | +100 uA from the operating point, step to −100 uA at 2.8 us, each plateau the mean of its last four chop periods (to 2.8 and 6.3 us) |
+| offset | vos_mv | abs(mean Vod) over four chop periods from 1.8 us, zero input; also prints CMFB1's side current side_ua and withholds the figure outside 5 to 15 uA |
 | supply_tone, input_tone | shift_mv | mean Vod over two chop periods with the tone (after two to settle) minus two before it; the tone amplitude is checked by its Fourier component at the tone frequency. supply_tone also prints ripple_mvpp, the peak-to-peak Vod of the periods before the tone |
 | psrr | ripple_db | 100 mV of 1 MHz ripple on the supply from the start, Fourier components of Vod and VDD over the two ripple periods from 1.8 us |
 | idle | idd_ma | VDD and VDDD current over four chop periods, plus the logic's 47.3 uW over VDDD from the flow's power report (fast corner, 40 MHz), which the bench adds and prints as logic_ua |
@@ -276,8 +384,7 @@ missing replica), and the rf_term cases the Rf mismatch term in both
 orders and with an input missing.
 
 The planted faults are in tests/faults, each listed in a sign-off
-configuration, and each layout fault rebuilds the layouts and the merged
-netlists (`make layout reduced`). feedback_cap_tenfold draws Cf ten times too large, in the
+configuration. feedback_cap_tenfold draws Cf ten times too large, in the
 layout script and the schematic alike, and the bandwidth row must fail
 (0.86 to 1.32 MHz over the corners in the run at commit cf39337). stage1_well_on_vdd ties the stage-1 core PMOS wells
 to VDD in the layout script and the schematic alike, built by `make layout`.
@@ -308,14 +415,14 @@ reason, and CI prints it. The table below summarises it.
 
 | Item | Figure | Reason |
 |---|---|---|
-| clockstop_chopped (own row) | CLOCKSTOP_FIGURE at tt, best 13.05 mV | cutting a held null makes Vod overshoot through stage 2's Miller integrator; three attempts recorded in doc/null_loop.rst, Section 5 |
+| clockstop_chopped (own row) | 15.0 mV at tt, best 13.05 mV | cutting a held null makes Vod overshoot through stage 2's Miller integrator; three attempts recorded in doc/null_loop.rst, Section 5 |
+| CPU budget | 144.4 CPU-minutes and 75.8 minutes in a two-core clean-clone CI with the measured means | chopped mismatch runs stopped at random on a timestep too small at the board node at the first EN edge under every integrator and tolerance tried, so CI keeps the per-finger netlists and the former means (section 7 of doc/design_notes.rst) |
 | release of the null and its four rows | 0.11 mV (CHOP fall), 1.00 to 1.12 mV (stops and pulse) at tt, not landed | the first cut's operating points failed under KLU at tt and at ss_cold (doc/null_loop.rst, Section 6) |
-| integrator leak (residual of a 20 mV error, at most 20 uV) | 6.66 / 9.85 / 4.73 / 34.7 uV over the corners, not landed | the redesign missed ff_cold and left the model bench without an operating point at ss_cold (doc/aux.rst, Section 7) |
-| wire loads of the null port and the watchdog | — | not written yet |
+| integrator leak (residual of a 20 mV error, at most 20 uV) | 6.66 / 9.85 / 4.73 / 34.7 uV at tt, ss_hot, ss_cold and ff_cold, not landed | the redesign missed ff_cold and left the model bench without an operating point at ss_cold (doc/aux.rst, Section 7) |
+| wire loads of the five chopper blocks | — | a first set stopped chopped mismatch runs at the first EN edge (section 7.1 of doc/design_notes.rst) |
 
 Work of the chopped mode that is not done yet, beside these: the chopped
 blocks are not drawn, the model and the datasheet cover the continuous mode
 only, the noise in the chopped mode is not estimated, the crossings record
 at 24 and 40 MHz is not run, and the offset over 300 samples is not a make
-target yet. The CPU budget table closes at 167 CPU-minutes, over its 150
-(section 7.3 of doc/design_notes.rst).
+target yet.
