@@ -45,6 +45,7 @@ REDUCED := $(foreach block,stage1 stage2 cmfb1 cmfb2,build/reduced/ramsense_$(bl
 reduced: $(REDUCED)
 
 build/reduced/%.spice: build/layout/$$*/$$*.gds layout/extract.tcl layout/reduce.tcl cells/$$*.spice
+	rm -f build/layout/$*/$*.flat.spice
 	cd build/layout/$* && BLOCK=$* $(MAGIC) $(CURDIR)/layout/extract.tcl </dev/null > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
 	test -s build/layout/$*/$*.flat.spice || { tail -20 build/layout/$*/extract.log; exit 1; }
 	mkdir -p $(dir $@)

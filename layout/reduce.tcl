@@ -7,8 +7,9 @@
 # Fingers of one MOS with the same gate, bulk, drain and source nets, w and
 # l become one device with w summed, ng the finger count, and junction areas
 # and perimeters summed. Shorted dummies (all four terminals on one net) are
-# dropped. Every capacitor, resistor and other element is kept as extracted,
-# so the netlist holds all of the extraction's capacitance. Internal nets
+# dropped. Every capacitor and resistor is kept as extracted, so the netlist
+# holds all of the extraction's capacitance, except that a bent resistor
+# takes its generator's l, b and ps (see Bent resistors). Internal nets
 # take the schematic's names where the MOS devices identify them, because
 # the benches seed and probe internal nets by name.
 
@@ -226,19 +227,16 @@ proc name_nets {merged devices ports} {
         set progress 0
         set still {}
         foreach device $open_devices {
+            # A group that fits in either order of drain and source names
+            # nothing yet, so it counts as a second candidate.
             set candidates {}
+            set fits 0
             foreach index [lsearch -all $open_groups *] {
-                set group [lindex $open_groups $index]
-                set orders [consistent $device $group $naming $reverse]
-                if {[llength $orders] == 1} {
-                    lappend candidates [list $index [lindex $orders 0]]
-                } elseif {[llength $orders] == 2} {
-                    # Either order fits, so the group names nothing yet. Two
-                    # candidates keep the device open.
-                    lappend candidates [list $index {}] [list $index {}]
-                }
+                set orders [consistent $device [lindex $open_groups $index] $naming $reverse]
+                incr fits [llength $orders]
+                if {[llength $orders] == 1} {lappend candidates [list $index [lindex $orders 0]]}
             }
-            if {[llength $candidates] != 1} {
+            if {$fits != 1} {
                 lappend still $device
                 continue
             }
