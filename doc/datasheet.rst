@@ -70,7 +70,10 @@ Input current                    ±100 uA differential, full scale
 Input source                     100 kohm ∥ 2 pF to VSS on each input
                                  (sense-FET mirror model)
 Input common mode                set by the loop, 0.55·VDD / 1.1
-Load                             2 pF on each output
+Load                             2 pF on each output, and never less. With a
+                                 lighter load, as behind an open sampling
+                                 switch, the differential loop can oscillate
+                                 at the fast corner.
 Bias current                     10 uA, source 1 Mohm ∥ 0.5 pF
 ===============================  =============================================
 

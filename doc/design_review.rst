@@ -10,7 +10,7 @@ in a second reading of the plan against the specification, and in a third
 reading of the plan for the chopper-stabilised mode (R13 to R17), and in a
 reading of the drawn amplifier's offset distribution (R18), and in a
 reading of the chopped mode as built with its cost, its release and its
-leak (R19 to R24). The rows
+leak (R19 to R24), and in a light-load run of the top level (R25). The rows
 L1 to L6 were met while the blocks were drawn. The table
 holds every case that held for the plan, its severity, the fix that was
 built, and the bench or test that covers it. Benches are named as in
@@ -258,6 +258,12 @@ signoff/ramsense.toml.
        the level shifter, included in their subcircuits until they are
        drawn. The null port and the watchdog have none yet.
      - every chopped row in CI, with the loads in place.
+   * - R25
+     - A load under 2 pF, as behind an open sampling switch, lets the
+       differential loop oscillate at the fast corner.
+     - major
+     - The datasheet gives 2 pF as the least load.
+     - no test. loops runs at 2 pF only.
    * - L1
      - Magic writes rppd and rhigh without the EXTBlock marker, and rhigh
        without nSD, so LVS of a drawn block finds no resistor and reads the
