@@ -259,7 +259,7 @@ signoff/ramsense.toml.
        drawn. The null port and the watchdog have none yet.
      - every chopped row in CI, with the loads in place.
    * - R25
-     - A load under 2 pF, as behind an open sampling switch, lets the
+     - A load under 2 pF, as behind an open sampling switch, can make the
        differential loop oscillate at the fast corner.
      - major
      - The datasheet gives 2 pF as the least load.
