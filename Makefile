@@ -103,11 +103,22 @@ rules: layout
 test:
 	tclsh tests/run.tcl
 
+# The configurations run side by side, each into a log of its own, which is
+# printed in turn once all have ended. The block configurations take a few
+# CPU-minutes, and the fault check of the main one leaves cores idle.
 signoff: layout logic
 	@echo "== signoff/pending"; cat signoff/pending
-	@failed=""; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || failed="$$failed $$config"; \
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff-logs/$$name.rc; } & \
+	done; \
+	wait; \
+	failed=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  [ "$$(cat build/signoff-logs/$$name.rc 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 

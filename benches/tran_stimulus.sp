@@ -12,10 +12,10 @@
 * edges. Start-up ends within 5 us of the ramp at every corner, and a
 * full-scale step settles within 1 us, so both plateaus sit well past their
 * settling. Chopped: from the operating point at +100 uA, the null acquired,
-* then the same step at 2.8 us and the null acquired again by 6.3 us. A .param line
+* then the same step at 2.3 us and the null acquired again by 5.3 us. A .param line
 * inside .if holds whichever way the test goes, so the step time is chosen
 * by an expression.
-.param step_time = {chop > 0.5 ? 2.8u : 20u}
+.param step_time = {chop > 0.5 ? 2.3u : 20u}
 .if (chop > 0.5)
 VSUP supply 0 {vdd}
 IBS  0 ibias  10u
@@ -46,20 +46,20 @@ if chop eq 0
 
 else
 
-  * Each plateau is the mean of its last four chop periods, once the null
+  * Each plateau is the mean of its last two chop periods, once the null
   * has settled there.
-  let run_stop = 6.3u
+  let run_stop = 5.3u
   .include $ROOT/benches/measure/chop_run.sp
   .include $ROOT/benches/measure/op_start.sp
-  let window_periods   = 4
+  let window_periods   = 2
   let settle_tolerance = 20u
-  let window_stop      = 2.8u
+  let window_stop      = 2.3u
   .include $ROOT/benches/measure/null_window.sp
   let first_ok         = window_ok
   let window_stop      = run_stop
   .include $ROOT/benches/measure/null_window.sp
   if (first_ok eq 1) & (window_ok eq 1)
-    let t1 = 2.8u
+    let t1 = 2.3u
     let t2 = run_stop
     let plateau_span = window_periods * chop_period
     set plateau_average

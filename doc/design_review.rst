@@ -212,7 +212,9 @@ signoff/ramsense.toml.
        four tone breakpoints a period (design notes, section 7). A two-core
        clean-clone CI with them took 144.4 CPU-minutes and 75.8 minutes, but
        chopped mismatch runs stopped at the board node at the first EN edge,
-       so CI does not use them yet (pending, cpu_budget).
+       so CI does not use them (pending, cpu_budget). CI takes the means that
+       act after that edge, judges the demodulator fault at tt alone and runs
+       the configurations side by side (design notes, section 7.5).
      - the CPU and wall time that .ci/run prints on a clean clone pinned to
        two cores (design notes, section 7.4).
    * - R20
@@ -254,10 +256,11 @@ signoff/ramsense.toml.
    * - R24
      - The chopper blocks are simulated without wire loads.
      - major
-     - cells/wires/ holds estimated wire loads for the modulator, the aux and
-       the level shifter, included in their subcircuits until they are
-       drawn. The null port and the watchdog have none yet.
-     - every chopped row in CI, with the loads in place.
+     - Not built. A first set of estimated wire loads for the modulator, the
+       aux and the level shifter stopped chopped mismatch runs at the board
+       node at the first EN edge (design notes, section 7.1), so it is not
+       in the cells.
+     - pending (wire_loads).
    * - R25
      - A load under 2 pF, as behind an open sampling switch, can make the
        differential loop oscillate at the fast corner.

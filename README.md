@@ -258,7 +258,7 @@ Every command runs from the project's root.
 | `make logic` | runs the flow's synthesis step into build/flow and compiles its netlist with the stdcell models into build/logic/ramsense_chopper.vvp for d_cosim |
 | `make layout` | builds the GDS of every drawn block into build/layout/ |
 | `make reduced` | extracts stage 1, stage 2 and both CMFB blocks from their GDS with Magic (layout/extract.tcl) and merges their parallel fingers into build/reduced/ (layout/reduce.tcl); measured for the sign-off budget, not yet simulated by CI (section 7 of doc/design_notes.rst) |
-| `make check` | runs the project's own tests (tests/run.tcl), the rule script on every drawn block, the model build and the logic build, then `signoff run` on every configuration in signoff/ |
+| `make check` | runs the project's own tests (tests/run.tcl), the rule script on every drawn block, the model build and the logic build, then `signoff run` on every configuration in signoff/, side by side, and prints each one's log in turn |
 | `make pictures` | renders doc/pictures/BLOCK.png from each built GDS |
 | `make crossings` | runs the dc, ac, idle, loops, offset and startup benches at 18 crossings of process, passives, supply and temperature, outside CI, into doc/records/crossings.csv |
 | `make budgets` | runs the budget and loops benches on the schematic at the four locked corners into doc/records/budgets.csv, and writes the phase-budget and headroom tables to doc/records/budgets.rst |
@@ -281,7 +281,10 @@ chopped transients, two-period windows, four tone breakpoints), a
 clean-clone CI of commit ec9c6b7 pinned to two cores printed 144.4
 CPU-minutes and 75.8 minutes of wall time, but lost four chopped mismatch
 runs to a timestep too small at the board node, so CI does not use those
-means yet (signoff/pending, cpu_budget).
+means (signoff/pending, cpu_budget). It takes only those that change no
+time point up to the first EN edge, judges the demodulator fault at tt
+alone and runs the configurations side by side (section 7.5 of the design
+notes).
 
 ## 4. Tools
 
@@ -416,7 +419,7 @@ reason, and CI prints it. The table below summarises it.
 | Item | Figure | Reason |
 |---|---|---|
 | clockstop_chopped (own row) | 15.0 mV at tt, best 13.05 mV | cutting a held null makes Vod overshoot through stage 2's Miller integrator; three attempts recorded in doc/null_loop.rst, Section 5 |
-| CPU budget | 144.4 CPU-minutes and 75.8 minutes in a two-core clean-clone CI with the measured means | chopped mismatch runs stopped at random on a timestep too small at the board node at the first EN edge under every integrator and tolerance tried, so CI keeps the per-finger netlists and the former means (section 7 of doc/design_notes.rst) |
+| CPU budget | 144.4 CPU-minutes and 75.8 minutes in a two-core clean-clone CI with the measured means | chopped mismatch runs stopped at random on a timestep too small at the board node at the first EN edge under every integrator and tolerance tried, so CI keeps the per-finger netlists under Gear at 1e-16 and takes only the means that change no time point up to that edge (section 7.5 of doc/design_notes.rst) |
 | release of the null and its four rows | 0.11 mV (CHOP fall), 1.00 to 1.12 mV (stops and pulse) at tt, not landed | the first cut's operating points failed under KLU at tt and at ss_cold (doc/null_loop.rst, Section 6) |
 | integrator leak (residual of a 20 mV error, at most 20 uV) | 6.66 / 9.85 / 4.73 / 34.7 uV at tt, ss_hot, ss_cold and ff_cold, not landed | the redesign missed ff_cold and left the model bench without an operating point at ss_cold (doc/aux.rst, Section 7) |
 | wire loads of the five chopper blocks | — | a first set stopped chopped mismatch runs at the first EN edge (section 7.1 of doc/design_notes.rst) |
