@@ -284,7 +284,8 @@ runs to a timestep too small at the board node, so CI does not use those
 means (signoff/pending, cpu_budget). It takes only those that change no
 time point up to the first EN edge, judges the demodulator fault at tt
 alone and runs the configurations side by side (section 7.5 of the design
-notes).
+notes): the clean-clone CI of commit 21eaff5 printed 682.7 CPU-minutes and
+98.1 minutes of wall time on eight cores.
 
 ## 4. Tools
 
@@ -419,7 +420,7 @@ reason, and CI prints it. The table below summarises it.
 | Item | Figure | Reason |
 |---|---|---|
 | clockstop_chopped (own row) | 15.0 mV at tt, best 13.05 mV | cutting a held null makes Vod overshoot through stage 2's Miller integrator; three attempts recorded in doc/null_loop.rst, Section 5 |
-| CPU budget | 144.4 CPU-minutes and 75.8 minutes in a two-core clean-clone CI with the measured means | chopped mismatch runs stopped at random on a timestep too small at the board node at the first EN edge under every integrator and tolerance tried, so CI keeps the per-finger netlists under Gear at 1e-16 and takes only the means that change no time point up to that edge (section 7.5 of doc/design_notes.rst) |
+| CPU budget | 682.7 CPU-minutes and 98.1 minutes on eight cores in the clean-clone CI of commit 21eaff5; 144.4 CPU-minutes and 75.8 minutes in a two-core clean-clone CI with the measured means | chopped mismatch runs stopped at random on a timestep too small at the board node at the first EN edge under every integrator and tolerance tried, so CI keeps the per-finger netlists under Gear at 1e-16 and takes only the means that change no time point up to that edge (section 7.5 of doc/design_notes.rst) |
 | release of the null and its four rows | 0.11 mV (CHOP fall), 1.00 to 1.12 mV (stops and pulse) at tt, not landed | the first cut's operating points failed under KLU at tt and at ss_cold (doc/null_loop.rst, Section 6) |
 | integrator leak (residual of a 20 mV error, at most 20 uV) | 6.66 / 9.85 / 4.73 / 34.7 uV at tt, ss_hot, ss_cold and ff_cold, not landed | the redesign missed ff_cold and left the model bench without an operating point at ss_cold (doc/aux.rst, Section 7) |
 | wire loads of the five chopper blocks | — | a first set stopped chopped mismatch runs at the first EN edge (section 7.1 of doc/design_notes.rst) |
