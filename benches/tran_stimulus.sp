@@ -12,9 +12,9 @@
 * edges. Start-up ends within 5 us of the ramp at every corner, and a
 * full-scale step settles within 1 us, so both plateaus sit well past their
 * settling. Chopped: from the operating point at +100 uA, the null acquired,
-* then the same step at 2.3 us and the null acquired again by 5.3 us. A .param line
-* inside .if holds whichever way the test goes, so the step time is chosen
-* by an expression.
+* then the same step at 2.3 us and the null acquired again by 5.3 us. A
+* .param line inside .if holds whichever way the test goes, so the step time
+* is chosen by an expression.
 .param step_time = {chop > 0.5 ? 2.3u : 20u}
 .if (chop > 0.5)
 VSUP supply 0 {vdd}

@@ -6,7 +6,8 @@
 * pulse train, loaded only by a resistor, puts four breakpoints in each tone
 * period from the tone's start on, so the run is stepped at the clock's
 * resolution before the tone and at the tone's after it. Four gave the same
-* shift as 64 points a period within 2 uV at tt (design notes, section 7).
+* shift as 64 points a period within 2 uV at tt on the merged-finger
+* netlists (design notes, section 7.1).
 
 * A .param line inside .if holds whichever way the test goes, so the tone
 * start is chosen by an expression.
